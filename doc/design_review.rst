@@ -1,0 +1,112 @@
+Design review findings
+======================
+
+Each finding of the design review of the plan and of its second review is kept here with the case that fails, its severity, the fix and the test or run that covers it. A row reads "open" until the part that covers it is built, and names that part.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 26 25
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Two shorted RDAC taps narrow two codes to 16/31 LSB, a DNL of about -0.48 LSB, which no DNL row at 0.9 LSB can catch.
+     - serious
+     - The layout-only short is left to LVS. The design version is aimed at the tap-step rows (rdac_step_min, rdac_step_max).
+     - open: faults rdac_taps_shorted and rdac_taps_shorted_design, with the resistor DAC and the linearity bench.
+   * - R2
+     - Probes 0.25 LSB either side of a predicted edge cannot give a code width, and a common shift puts both probes on one side.
+     - serious
+     - Both edges of each carry code found by bisection to 1/32 LSB with no injected noise; dnl_max_lsb in the bench's as_printed.
+     - open: carry bench, with sar_analog and its switches.
+   * - R3
+     - A decision arriving 12.5 ns after the rising edge meets the register's capture and the comparator's reset, so setup slack is negative.
+     - serious
+     - SR latch after the StrongARM, 8 ns decision budget, 50 % duty cycle within 5 %.
+     - open: sar_logic sign-off and the comparator bench with a dfxtp_1 capture.
+   * - R4
+     - The top-plate parasitic shrinks every DAC step against the input, so a -0.5 dBFS input clips once Cp/C passes 5.9 %. The plan had no Cp budget.
+     - serious
+     - Cp/C aimed at 3 % by the sizing code, which sets the unit at 4.00 um because of it (mismatch alone allows 2.55 um). Held at 5 % by the parasitic_ratio row.
+     - Budget: doc/sizing.md (2.97 %). Extracted cdac alone: 136.9 fF a side, 2.99 % (doc/cdac.md, from ``signoff run signoff/sar_core.toml``). The row itself stays open until the linearity bench prints parasitic_ratio at the three corners with the sampler and comparator attached; the FFT clipping test comes with the fft bench.
+   * - R5
+     - The comparator's margin was limited so that a four-times-longer tail would fail, and its speed was budgeted at slow_hot although it is slowest at ss, -40 C, 1.62 V.
+     - serious
+     - Sized for noise and 6.25 ns at the slowest point of the range; no margin chosen for a fault.
+     - open: comparator sizing and benches.
+   * - R6
+     - Mid-rail switches stop conducting at ss, 1.62 V, -40 C (290 to 740 kOhm for a small transmission gate), so the tap tree and VCM switches would not settle.
+     - serious
+     - Mid-rail switches sized at that crossing, one-hot single-device tap switches, a gate-boosted VCM switch where needed, settling rows at three temperatures.
+     - open: rdac and DAC switch benches, make crossings.
+   * - R7
+     - CI was budgeted by CPU over 8 cores, but the faults check runs last, and binary tap trees would hold 248 transistors.
+     - serious
+     - Budget by wall time on the critical path, FFT in segments, one-hot tap switches, seconds of each check recorded in doc/ci_time.md.
+     - doc/ci_time.md, started with the cdac checks. The rdac transistor count and the sar_analog seconds are open.
+   * - R8
+     - Bit-exact codes from two models disagree often on DC inputs near edges, and zero-delay RTL moves the sampling instant.
+     - moderate
+     - DC inputs at code centres, edge_margin_lsb printed, the logic's clock-to-output delay in the bridges.
+     - open: spot bench.
+   * - R9
+     - The sampler opened on the same edge that fires bit 11.
+     - moderate
+     - The sampler opens on the falling edge of cycle 3.
+     - open: the logic's RTL bench.
+   * - R10
+     - A layout check on every net reaching the logic flags VDDD under the comparator's input pair.
+     - moderate
+     - Only signal nets of the logic and CLK are checked.
+     - open: the layout check and its tests.
+   * - R11
+     - A met2 pitch below the minimum spacing overlaps wires into a short, which Magic reports through LVS, not DRC, and the cdac has no met2 wires.
+     - moderate
+     - Fault grid_spacing_cut halves the met5 minimum spacing (m5.2) in domino/tech and cuts the met5 pitch from 3.2 um to 2.4 um. The generator's own guard accepts it, the site grows to three tracks (7.2 um) and every shield stays one track from its strap, 0.8 um apart.
+     - Fault grid_spacing_cut, caught by drc (170 m5.2 errors from the KLayout deck) in ``signoff run signoff/sar_core.toml``.
+   * - R12
+     - msb_unit_deleted moves dnl_min to -1.0 but dnl_max only to +0.02, and each fault entry needs one row.
+     - moderate
+     - fails = "spec:dnl_min".
+     - open: fault msb_unit_deleted, with the linearity bench.
+   * - R13
+     - The logic was said to be timed at every corner, but the hd Liberty stops at ss_100C_1v60 and ff_n40C_1v95.
+     - moderate
+     - The Liberty corners are named; the cycle's slack and the spot bench cover the rest.
+     - open: sar_logic sign-off.
+
+Second review
+-------------
+
+These cases were found by reading the plan. None of the parts they concern is built yet, so no simulation could show them. Each rule below is what the part must do when it is built, and each case that can be a row is one in signoff/sar_core.toml, listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 26 25
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - After power-up or a long reset the boost capacitors of the bootstrapped switches are empty, since they charge only while the switches are off and reset holds them on. The first conversion then samples through a barely conducting switch, yet DONE rises with a wrong code, and the spot bench's model shares the same sampler.
+     - serious
+     - After reset the logic runs one full conversion with DONE held low, so that every boost capacitor charges before the first result.
+     - open: row first_code_after_reset (the first DONE code after a long reset with discharged boost capacitors, within 1 LSB of the settled code), with the sampler, the logic and the spot bench.
+   * - S2
+     - The DAC controls may leave 2 ns after the falling edge and the switches were given 10 ns to settle, 12 ns in all, while the low phase can be 11.25 ns at 45 % duty. The 64-unit group then has 9.25 ns, leaving about 0.46 LSB at the bit 10 decision.
+     - serious
+     - DAC switch settling to 1/4 LSB within 9 ns; the carry and fft benches run with the clock high for 55 % of the cycle.
+     - open: row dac_switch_settle (at most 9 ns at -40 C, 27 C and 125 C), with the DAC switches; the 55 % clock goes into the carry and fft benches when they are built.
+   * - S3
+     - The ripple row runs without mismatch, so ripple moves both comparator halves together and the SNDR drop is near 0 dB for almost any comparator. The 5 MHz ripple sampled at 2 MS/s aliases to 1 MHz, bin 64 of the 128-point record, which a sum over bins 1 to 63 leaves out.
+     - serious
+     - The clean and ripple FFTs run with the same fixed 3-sigma mismatch in the comparator's input pair and latch, and bin 64 counts as noise in SNDR.
+     - open: fft bench and its tests (a record with a tone in bin 64 must lower SNDR), under the locked ripple_sndr_drop row.

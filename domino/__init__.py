@@ -1,0 +1,1 @@
+"""Matched analog layout primitives for SKY130 on laygo2."""

@@ -1,0 +1,93 @@
+"""GDS output of laygo2 designs through klayout.db."""
+
+from pathlib import Path
+
+import numpy as np
+import klayout.db as kdb
+import laygo2.object as lo
+import laygo2.util.transform as tf
+
+from domino.tech import gds_layer
+
+DBU_UM = 0.001
+
+
+def _box(xy, hextension=0, vextension=0):
+    xy = np.sort(np.asarray(xy), axis=0)
+    return kdb.Box(int(xy[0, 0] - hextension), int(xy[0, 1] - vextension),
+                   int(xy[1, 0] + hextension), int(xy[1, 1] + vextension))
+
+
+def _place(xy, origin, transform):
+    xy = np.asarray(xy)
+    return origin + np.dot(xy, tf.Mt(transform).T)
+
+
+class Writer:
+    def __init__(self):
+        self.layout = kdb.Layout()
+        self.layout.dbu = DBU_UM
+        self.indices = {}
+
+    def index(self, name, purpose):
+        key = (name, purpose)
+        if key not in self.indices:
+            number, datatype = gds_layer(name, purpose)
+            self.indices[key] = self.layout.layer(number, datatype)
+        return self.indices[key]
+
+    def rect(self, cell, rect, origin=np.array([0, 0]), transform="R0"):
+        box = _box(rect.xy, rect.hextension, rect.vextension)
+        corners = _place([[box.left, box.bottom], [box.right, box.top]], origin, transform)
+        cell.shapes(self.index(*rect.layer)).insert(_box(corners))
+
+    def pin(self, cell, pin):
+        name, _purpose = pin.layer
+        box = _box(pin.xy)
+        cell.shapes(self.index(name, "pin")).insert(box)
+        cell.shapes(self.index(name, "drawing")).insert(box)
+        label = kdb.Text(pin.netname, kdb.Trans(box.center().x, box.center().y))
+        cell.shapes(self.index(name, "label")).insert(label)
+
+    def virtual(self, cell, inst):
+        shape = np.asarray(inst.shape) if inst.shape is not None else np.array([1, 1])
+        pitch = np.asarray(inst.pitch) if inst.pitch is not None else np.array([0, 0])
+        for column in range(shape[0]):
+            for row in range(shape[1]):
+                offset = np.dot(np.array([column, row]) * pitch, tf.Mt(inst.transform).T)
+                origin = np.asarray(inst.xy) + offset
+                for element in inst.native_elements.values():
+                    if isinstance(element, lo.Rect):
+                        self.rect(cell, element, origin, inst.transform)
+                    elif isinstance(element, lo.VirtualInstance):
+                        raise TypeError("nested virtual instances are not written")
+
+    def design(self, design, cellname=None):
+        cell = self.layout.create_cell(cellname or design.cellname)
+        for element in design.elements.values():
+            self.element(cell, element)
+        return cell
+
+    def element(self, cell, element):
+        if isinstance(element, np.ndarray):
+            for item in np.asarray(element).flat:
+                self.element(cell, item)
+        elif isinstance(element, lo.Pin):
+            self.pin(cell, element)
+        elif isinstance(element, lo.Rect):
+            self.rect(cell, element)
+        elif isinstance(element, lo.VirtualInstance):
+            self.virtual(cell, element)
+        elif isinstance(element, lo.Text):
+            raise TypeError("free text is not written; use a pin")
+        else:
+            raise TypeError(f"cannot write {type(element).__name__}")
+
+
+def write(design, path, cellname=None):
+    writer = Writer()
+    writer.design(design, cellname)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    writer.layout.write(str(path))
+    return path

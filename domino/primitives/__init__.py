@@ -1,0 +1,1 @@
+from domino.primitives.cap_array import place, plan

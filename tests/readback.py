@@ -1,0 +1,134 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as kdb
+
+CONDUCTORS = {
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "via4": (71, 44),
+    "met5": (72, 20),
+    "capm2": (97, 44),
+}
+LABELS = {"met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
+
+
+class ReadbackError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Unit:
+    x: float  # capm2 centre in um
+    y: float
+    top: str
+    bottom: str
+
+
+@dataclass
+class Readback:
+    units: list
+    layers: dict  # net name -> names of the layers that carry it
+
+
+def read(path, top="cdac"):
+    layout, cell = _open(path, top)
+    indices = {name: _layer(layout, cell, spec, name) for name, spec in CONDUCTORS.items()}
+    l2n, regions = _extract(layout, cell, indices)
+    names = _names(layout, cell, l2n, regions)
+
+    def name_of(net, what, point):
+        if net is None:
+            raise ReadbackError(f"{what} at {point} has no shape under it")
+        if net.cluster_id not in names:
+            raise ReadbackError(f"{what} at {point} is on a net with no label")
+        return names[net.cluster_id]
+
+    units = []
+    capacitors = kdb.Region(cell.begin_shapes_rec(indices["capm2"])).merged()
+    for polygon in capacitors.each():
+        centre = polygon.bbox().center()
+        point = (centre.x * layout.dbu, centre.y * layout.dbu)
+        top_net = name_of(l2n.probe_net(regions["capm2"], centre), "capm2", point)
+        bottom_net = name_of(l2n.probe_net(regions["met4"], centre), "met4 under capm2", point)
+        units.append(Unit(round(point[0], 4), round(point[1], 4), top_net, bottom_net))
+
+    layers = {}
+    for net in l2n.netlist().top_circuit().each_net():
+        if net.cluster_id not in names:
+            continue
+        carried = {name.split("_")[0] for name, region in regions.items()
+                   if not l2n.shapes_of_net(net, region, True).is_empty()}
+        layers.setdefault(names[net.cluster_id], set()).update(carried)
+    return Readback(units, layers)
+
+
+def _open(path, top):
+    path = Path(path)
+    if not path.is_file():
+        raise ReadbackError(f"no GDS at {path}")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise ReadbackError(f"cannot read {path}: {error}") from None
+    cell = layout.cell(top)
+    if cell is None:
+        raise ReadbackError(f"{path} has no cell {top}")
+    cell.flatten(True)
+    return layout, cell
+
+
+def _layer(layout, cell, spec, name, required=True):
+    index = layout.find_layer(*spec)
+    if index is None or cell.shapes(index).is_empty():
+        if required:
+            raise ReadbackError(f"no {name} shapes ({spec[0]}/{spec[1]}) in {cell.name}")
+        return None
+    return index
+
+
+def _extract(layout, cell, indices):
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
+    regions = {name: l2n.make_layer(index, name) for name, index in indices.items()}
+
+    # Over capm2, via4 lands on the top plate and never on the met4 plate below.
+    via4 = regions.pop("via4")
+    regions["via4_cap"] = via4 & regions["capm2"]
+    regions["via4_met4"] = via4 - regions["capm2"]
+    for name in ("via4_cap", "via4_met4"):
+        l2n.register(regions[name], name)
+
+    for region in regions.values():
+        l2n.connect(region)
+    for lower, upper in (("met3", "via3"), ("via3", "met4"), ("met4", "via4_met4"),
+                         ("via4_met4", "met5"), ("capm2", "via4_cap"), ("via4_cap", "met5")):
+        l2n.connect(regions[lower], regions[upper])
+    l2n.extract_netlist()
+    return l2n, regions
+
+
+def _names(layout, cell, l2n, regions):
+    """Net names from the text labels, keyed by cluster id; a net with two names is a short."""
+    labels = {}
+    for metal, spec in LABELS.items():
+        index = _layer(layout, cell, spec, f"{metal} label", required=False)
+        if index is None:
+            continue
+        for shape in cell.shapes(index).each():
+            if not shape.is_text():
+                continue
+            net = l2n.probe_net(regions[metal], shape.text.trans.disp)
+            if net is None:
+                raise ReadbackError(f"label {shape.text.string} is off {metal}")
+            labels.setdefault(net.cluster_id, set()).add(shape.text.string)
+    if not labels:
+        raise ReadbackError(f"no net labels in {cell.name}")
+
+    names = {cluster: "+".join(sorted(texts)) for cluster, texts in labels.items()}
+    seen = {}
+    for cluster, name in names.items():
+        if seen.setdefault(name, cluster) != cluster:
+            raise ReadbackError(f"label {name} sits on two separate nets")
+    return names
