@@ -9,7 +9,7 @@ export PYTHONPATH := $(CURDIR)
 
 CELLS := cdac
 
-.PHONY: all setup lock sizing netlists layouts cdac test signoff pending bench clean
+.PHONY: all setup lock sizing netlists layouts cdac cdac-report test signoff pending bench clean
 
 all: setup sizing netlists layouts
 
@@ -42,7 +42,12 @@ cdac:
 test: all
 	$(PY) -m pytest -q
 	$(MAKE) --no-print-directory signoff
+	$(PY) blocks/cdac/report.py --out $(BUILD)/cdac.md > /dev/null
 	$(MAKE) --no-print-directory pending
+
+# The extraction report after a sign-off run, committed as doc/cdac.md
+cdac-report:
+	$(PY) blocks/cdac/report.py --out doc/cdac.md
 
 signoff:
 	signoff run signoff/sar_core.toml
