@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 from domino.sizing.kit import KitError, kit_root, read_kit, read_magic_cap, read_param
-from domino.sizing.report import render
-from domino.sizing.unitcap import SizingError, dnl_sigma, mismatch_ok, parasitic_ok, size_unit, unit_sigma
+
+from domino.sizing.unitcap import ArrayGeometry, SizingError, dnl_sigma, mismatch_ok, parasitic_ok, size_unit, unit_sigma
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -92,5 +92,13 @@ def test_garbled_values(tmp_path):
 
 # REPORT
 
-def test_report_is_current(kit, sizing):
-    assert (ROOT / "doc" / "sizing.md").read_text() == render(kit, sizing)
+def test_report_is_current(tmp_path):
+    from domino.sizing.__main__ import main
+
+    main(["--report", str(tmp_path / "sizing.md")])
+    assert (ROOT / "doc" / "sizing.md").read_text() == (tmp_path / "sizing.md").read_text()
+
+
+def test_geometry_follows_the_technology():
+    geometry = ArrayGeometry.from_tech()
+    assert (geometry.site, geometry.shield_gap, geometry.bottom_plate) == (6.4, 1.6, 5.2)

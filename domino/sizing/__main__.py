@@ -4,7 +4,7 @@ from pathlib import Path
 
 from .kit import KitError, read_kit
 from .report import render, summary, to_json
-from .unitcap import SizingError, size_unit
+from .unitcap import ArrayGeometry, SizingError, size_unit
 
 
 def main(argv=None):
@@ -15,11 +15,12 @@ def main(argv=None):
 
     try:
         kit = read_kit()
-        sizing = size_unit(kit)
+        geometry = ArrayGeometry.from_tech()
+        sizing = size_unit(kit, geometry)
     except (KitError, SizingError) as error:
         sys.exit(f"sizing: {error}")
 
-    for path, text in ((args.json, to_json(sizing)), (args.report, render(kit, sizing))):
+    for path, text in ((args.json, to_json(sizing)), (args.report, render(kit, sizing, geometry))):
         if path:
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(text)

@@ -96,7 +96,7 @@ The top plates of a column are joined by a met5 strap {geometry.strap_width} um 
 
 With Cp/C aimed at {cp_target:.0%}, the smallest side is {sizing.w_parasitic:.2f} um. The sampler and comparator inputs are not in this count. They reach the top plate in the extracted netlist, where the linearity bench measures the ratio.
 
-The plate, its met4 enclosure (cap2m.3, {geometry.enclosure} um a side) and the plate spacing (cap2m.2b, {geometry.plate_space} um) must fit the {geometry.site} um site, so sides up to {sizing.w_max:.2f} um fit.
+The plate, its met4 margin around the capacitor with the via3 row below it (cap2m.3 and cap2m.8, {geometry.enclosure:.3f} um a side) and the plate spacing (cap2m.2b, {geometry.plate_space} um) must fit the {geometry.site} um site, so sides up to {sizing.w_max:.2f} um fit.
 
 ## Noise
 

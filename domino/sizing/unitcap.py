@@ -24,8 +24,23 @@ class ArrayGeometry:
     columns: int = 16
     bar_width: float = 1.6
     ring_gap: float = 1.6
-    enclosure: float = 0.14  # cap2m.3, met4 around capm2
+    enclosure: float = 0.405  # met4 around capm2, with the via3 row below it (cap2m.8, via3, m4.3)
     plate_space: float = 1.2  # cap2m.2b
+
+    @classmethod
+    def from_tech(cls):
+        """The geometry that cap_array draws, from the technology's rules and met5 tracks."""
+        from domino import tech
+
+        width, pitch = tech.track("met5")
+        via = tech.via_cut("via3")
+        site = 2 * pitch / 1000
+        plate_space = tech.rule("cap2m.2b")
+        return cls(site=site, strap_width=width / 1000, shield_gap=(pitch - width) / 1000,
+                   bottom_plate=site - plate_space, bar_width=width / 1000,
+                   ring_gap=(pitch - width) / 1000,
+                   enclosure=max(tech.rule("cap2m.3"), tech.rule("cap2m.8") + (via["cut"] + via["above"]) / 1000),
+                   plate_space=plate_space)
 
 
 @dataclass(frozen=True)

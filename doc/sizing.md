@@ -43,7 +43,7 @@ The top plates of a column are joined by a met5 strap 1.6 um wide with a grounde
 
 With Cp/C aimed at 3%, the smallest side is 4.00 um. The sampler and comparator inputs are not in this count. They reach the top plate in the extracted netlist, where the linearity bench measures the ratio.
 
-The plate, its met4 enclosure (cap2m.3, 0.14 um a side) and the plate spacing (cap2m.2b, 1.2 um) must fit the 6.4 um site, so sides up to 4.90 um fit.
+The plate, its met4 margin around the capacitor with the via3 row below it (cap2m.3 and cap2m.8, 0.405 um a side) and the plate spacing (cap2m.2b, 1.2 um) must fit the 6.4 um site, so sides up to 4.35 um fit.
 
 ## Noise
 
