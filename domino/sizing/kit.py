@@ -1,14 +1,16 @@
-import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
+
+from domino import tech
+from domino.tech import TechError
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 CORNERS = ("nom", "low", "high")
 MIM_DEVICE = "sky130_fd_pr__cap_mim_m3_2"
 
 
-class KitError(RuntimeError):
+class KitError(TechError):
     pass
 
 
@@ -21,14 +23,11 @@ class Kit:
     met5_area_cap: float  # aF/um2
 
 
-def kit_root(root=None):
-    root = root or os.environ.get("PDK_ROOT")
-    if not root:
-        raise KitError("PDK_ROOT is not set. Point it at the folder that holds sky130A.")
-    path = Path(root) / "sky130A"
-    if not path.is_dir():
-        raise KitError(f"PDK_ROOT={root} has no sky130A folder")
-    return path
+def kit_root():
+    try:
+        return tech.kit_root()
+    except TechError as error:
+        raise KitError(str(error)) from None
 
 
 def read_lines(path):
@@ -125,12 +124,12 @@ def read_magic_cap(path, layer="allm5", plane="metal5", style="ngspice", variant
 
 # WHOLE KIT
 
-def read_kit(root=None):
-    tech = kit_root(root) / "libs.tech"
-    models = tech / "combined" / "continuous"
+def read_kit():
+    libs = kit_root() / "libs.tech"
+    models = libs / "combined" / "continuous"
     check_mim_model(models / "models_capacitors.spice")
     corners = {corner: models / f"parameters_cap_{corner}.spice" for corner in CORNERS}
-    sidewall, area_cap = read_magic_cap(tech / "magic" / "sky130A.tech")
+    sidewall, area_cap = read_magic_cap(libs / "magic" / "sky130A.tech")
     return Kit(
         mismatch=read_param(models / "models_global.spice", "sw_mm_cmim"),
         area_cap={corner: read_param(path, "sw_cap_mim_ca") for corner, path in corners.items()},

@@ -53,3 +53,5 @@ The figures below come from `make test` on this machine.
 | top-plate parasitic, each side | 136.9 fF extracted, Cp/C 2.99 % (budget 3 %) | `signoff run signoff/sar_core.toml`, then blocks/cdac/report.py |
 | cdac DRC, LVS, extraction | pass | `signoff run signoff/sar_core.toml` |
 | fault grid_spacing_cut | caught by DRC (m5.2) | same run |
+
+The extracted wiring from the top plate to each group is within 2.7 % per unit across the groups (doc/cdac.md). At the major carry it leaves a systematic error of -0.08 LSB on each side, about -0.16 LSB differential, which the linearity bench will see on top of mismatch. We tried cutting each bottom plate back to 0.14 um above its capacitor, so that the last row sits clear of the joiner bar. The per-unit spread fell to 1.1 %, but the carry error grew to -0.11 LSB a side and Cp/C rose from 2.99 % to 3.04 % (same signoff run and report), so the plates stay as drawn.
