@@ -193,6 +193,7 @@ def draw(design, layout, top, bottoms, vss="VSS", origin=(0, 0), prefix=""):
     def route5(start, end):
         design.route(grid=grid5, mn=[[start[0] + track_x, start[1] + track_y],
                                      [end[0] + track_x, end[1] + track_y]])
+
     places = tech.placement_grid(f"{prefix}sites", site, site)
 
     # UNITS
@@ -230,9 +231,8 @@ def draw(design, layout, top, bottoms, vss="VSS", origin=(0, 0), prefix=""):
     for net in nets:
         half = bus_width[net] // 2
         _rect(design, [[left, bus_y[net] - half], [right, bus_y[net] + half]], "met4")
-        label = bottoms.get(net, net) if net != vss else vss
         if net != vss:
-            pins[label] = [[left, bus_y[net] - half], [left + 2 * bus_width[net], bus_y[net] + half]]
+            pins[bottoms[net]] = [[left, bus_y[net] - half], [left + 2 * bus_width[net], bus_y[net] + half]]
         for x, top_y in runs.get(net, []):
             _rect(design, [[x - width3 // 2, bus_y[net] - via3["cut"] // 2 - width3 // 2],
                            [x + width3 // 2, top_y + via3["cut"] // 2 + width3 // 2]], "met3")
@@ -272,7 +272,7 @@ def draw(design, layout, top, bottoms, vss="VSS", origin=(0, 0), prefix=""):
     vss_y = bus_y[vss]
     for x in (ring_left, ring_right):
         x_nm = ox + x * pitch5
-        _rect(design, [[x_nm - width5 // 2, vss_y - width5 // 2], [x_nm + width5 // 2, oy - site * 1]], "met5")
+        _rect(design, [[x_nm - width5 // 2, vss_y - width5 // 2], [x_nm + width5 // 2, oy - site]], "met5")
         for rect in tech.via_rects("via4", (x_nm, vss_y)):
             design.append(rect)
     x_vss = ox + ring_left * pitch5
