@@ -5,7 +5,6 @@ import numpy as np
 import pytest
 
 from domino.sizing.kit import KitError, kit_root, read_kit, read_magic_cap, read_param
-
 from domino.sizing.unitcap import ArrayGeometry, SizingError, dnl_sigma, mismatch_ok, parasitic_ok, size_unit, unit_sigma
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -103,6 +103,15 @@ def place(groups, rows, columns):
     return sites
 
 
+def plate_enclosure():
+    """Met4 margin around capm2 on each side, in nm.
+
+    The plate holds the capacitor and a via3 row below it, clear of capm2 by cap2m.8.
+    """
+    via = tech.via_cut("via3")
+    return max(rule_nm("cap2m.3"), rule_nm("cap2m.8") + via["cut"] + via["above"])
+
+
 def plan(unit_um, groups, rows, columns, vss="VSS"):
     """Check parameters and lay out sites and tracks; raises before anything is drawn."""
     unit = nm(unit_um)
@@ -115,9 +124,7 @@ def plan(unit_um, groups, rows, columns, vss="VSS"):
 
     width5, pitch5 = tech.track("met5")
     plate_margin = rule_nm("cap2m.2b")
-    via = tech.via_cut("via3")
-    # The plate holds the capacitor and a via3 row below it, clear of capm2 by cap2m.8.
-    needed = unit + 2 * max(rule_nm("cap2m.3"), rule_nm("cap2m.8") + via["cut"] + via["above"])
+    needed = unit + 2 * plate_enclosure()
     site = 2 * pitch5
     while site - plate_margin < needed:
         site += pitch5

@@ -1,6 +1,9 @@
 import math
 from dataclasses import dataclass
 
+from domino import tech
+from domino.primitives import cap_array
+
 from .kit import CORNERS
 
 BOLTZMANN = 1.380649e-23
@@ -30,16 +33,13 @@ class ArrayGeometry:
     @classmethod
     def from_tech(cls):
         """The geometry that cap_array draws, from the technology's rules and met5 tracks."""
-        from domino import tech
-
         width, pitch = tech.track("met5")
-        via = tech.via_cut("via3")
         site = 2 * pitch / 1000
         plate_space = tech.rule("cap2m.2b")
         return cls(site=site, strap_width=width / 1000, shield_gap=(pitch - width) / 1000,
                    bottom_plate=site - plate_space, bar_width=width / 1000,
                    ring_gap=(pitch - width) / 1000,
-                   enclosure=max(tech.rule("cap2m.3"), tech.rule("cap2m.8") + (via["cut"] + via["above"]) / 1000),
+                   enclosure=cap_array.plate_enclosure() / 1000,
                    plate_space=plate_space)
 
 
