@@ -7,9 +7,9 @@ SIZING := $(BUILD)/sizing/sizing.json
 # The working tree comes before the installed package, so a patched copy builds from its own sources.
 export PYTHONPATH := $(CURDIR)
 
-CELLS := cdac
+CELLS := cdac rdac
 
-.PHONY: all setup lock sizing netlists layouts cdac cdac-report test signoff pending bench clean
+.PHONY: all setup lock sizing netlists layouts cdac rdac cdac-report rdac-report test signoff pending bench clean
 
 all: setup sizing netlists layouts
 
@@ -31,23 +31,32 @@ sizing: setup
 
 netlists: sizing
 	$(PY) blocks/cdac/netlist.py --sizing $(SIZING) --out blocks/cdac/cdac.spice
+	$(PY) blocks/rdac/netlist.py --sizing $(SIZING) --out blocks/rdac/rdac.spice
+	$(PY) blocks/rdac/bench.py --sizing $(SIZING) --out blocks/rdac/settle.sp
 
-layouts: sizing cdac
+layouts: sizing cdac rdac
 
 # One cell from the sizing already made; planted faults rebuild through these.
 cdac:
 	$(PY) blocks/cdac/generate.py --sizing $(SIZING) --gds $(BUILD)/gds/cdac.gds
+
+rdac:
+	$(PY) blocks/rdac/generate.py --sizing $(SIZING) --gds $(BUILD)/gds/rdac.gds
 
 # CHECKS
 test: all
 	$(PY) -m pytest -q
 	$(MAKE) --no-print-directory signoff
 	$(PY) blocks/cdac/report.py --out $(BUILD)/cdac.md > /dev/null
+	$(PY) blocks/rdac/report.py --out $(BUILD)/rdac.md
 	$(MAKE) --no-print-directory pending
 
-# The extraction report after a sign-off run, committed as doc/cdac.md
+# The reports after a sign-off run, committed as doc/cdac.md and doc/rdac.md
 cdac-report:
 	$(PY) blocks/cdac/report.py --out doc/cdac.md
+
+rdac-report:
+	$(PY) blocks/rdac/report.py --out doc/rdac.md
 
 signoff:
 	signoff run signoff/sar_core.toml

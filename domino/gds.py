@@ -49,6 +49,14 @@ class Writer:
         label = kdb.Text(pin.netname, kdb.Trans(box.center().x, box.center().y))
         cell.shapes(self.index(name, "label")).insert(label)
 
+    def label(self, cell, text):
+        """A net name with no pin, on a label purpose only."""
+        name, purpose = text.layer
+        if purpose != "label":
+            raise TypeError(f"text {text.text!r} is on {name}.{purpose}; free text goes on a label purpose")
+        x, y = (int(value) for value in np.asarray(text.xy))
+        cell.shapes(self.index(name, purpose)).insert(kdb.Text(text.text, kdb.Trans(x, y)))
+
     def virtual(self, cell, inst):
         shape = np.asarray(inst.shape) if inst.shape is not None else np.array([1, 1])
         pitch = np.asarray(inst.pitch) if inst.pitch is not None else np.array([0, 0])
@@ -79,7 +87,7 @@ class Writer:
         elif isinstance(element, lo.VirtualInstance):
             self.virtual(cell, element)
         elif isinstance(element, lo.Text):
-            raise TypeError("free text is not written; use a pin")
+            self.label(cell, element)
         else:
             raise TypeError(f"cannot write {type(element).__name__}")
 

@@ -2,7 +2,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from .kit import KitError, read_kit
+from .kit import KitError, read_kit, read_resistor
+from .rdac import size_rdac
 from .report import render, summary, to_json
 from .unitcap import ArrayGeometry, SizingError, size_unit
 
@@ -11,20 +12,22 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m domino.sizing")
     parser.add_argument("--json", type=Path, help="numbers for the layout generators")
     parser.add_argument("--report", type=Path, help="Markdown report, doc/sizing.md")
+    parser.add_argument("--runs", type=Path, default=Path("build/sizing/rdac"), help="ngspice run folders of the rdac sizing")
     args = parser.parse_args(argv)
 
     try:
         kit = read_kit()
         geometry = ArrayGeometry.from_tech()
         sizing = size_unit(kit, geometry)
+        rdac = size_rdac(sizing, read_resistor(), args.runs)
     except (KitError, SizingError) as error:
         sys.exit(f"sizing: {error}")
 
-    for path, text in ((args.json, to_json(sizing)), (args.report, render(kit, sizing, geometry))):
+    for path, text in ((args.json, to_json(sizing, rdac)), (args.report, render(kit, sizing, geometry, rdac=rdac))):
         if path:
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(text)
-    print(summary(sizing), end="")
+    print(summary(sizing, rdac), end="")
 
 
 if __name__ == "__main__":

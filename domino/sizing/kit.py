@@ -137,3 +137,132 @@ def read_kit():
         sidewall=sidewall,
         met5_area_cap=area_cap,
     )
+
+
+# POLY RESISTOR
+
+RESISTOR_DEVICE = "sky130_fd_pr__res_high_po"
+SEGMENT_DEVICE = "sky130_fd_pr__res_high_po_1p41"
+PROCESSES = ("tt", "ss", "ff")
+
+
+@dataclass(frozen=True)
+class ResistorModel:
+    w: float  # drawn width of the fixed-width segment device, um
+    body_dw: float  # rbody_dw without the poly CD term, um
+    polycd_dw: float  # rbody_dw per metre of sw_polycd
+    crowding: tuple  # width loss coefficient and the width below which it applies, um
+    dl: float  # leff - l, um
+    head_ps: float  # rhead_ps, ohm
+    head_dw: float  # head width beyond weff, um
+    tc: tuple  # body tc1, tc2
+    tnom: float
+    sheet: dict  # sw_sky130_fd_pr__res_high_po_rs by corner, ohm/sq
+    head_factor: dict  # sw_poly_head_res by corner
+    polycd: dict  # sw_polycd by transistor process, m
+    mismatch_body: float  # relative sigma times sqrt(um2)
+    mismatch_head: float  # relative sigma times sqrt(um)
+    cap_area: float  # crpf_precision, F/m2
+    cap_dl: float  # poly length under the substrate cap beyond l, um
+    fox: dict  # sw_fox_poly_cap by corner
+
+    def weff(self, process="tt"):
+        polycd = self.polycd[process]
+        crowding, below = self.crowding
+        # The model adds 2*sw_polycd in metres to a width in um. The term is negligible and kept as written.
+        return self.w + self.body_dw + polycd * self.polycd_dw - crowding * max(below - self.w, 0) + 2 * polycd
+
+    def head(self, corner="nom", process="tt"):
+        return self.head_ps * self.head_factor[corner] / (self.weff(process) + self.head_dw)
+
+    def body(self, l, corner="nom", process="tt", temp=27):
+        tc1, tc2 = self.tc
+        delta = temp - self.tnom
+        return self.sheet[corner] * (l + self.dl) / self.weff(process) * (1 + tc1 * delta + tc2 * delta * delta)
+
+    def segment(self, l, corner="nom", process="tt", temp=27):
+        return self.head(corner, process) + self.body(l, corner, process, temp)
+
+    def substrate_cap(self, l, corner="nom", process="tt"):
+        return self.weff(process) * (l + self.cap_dl) * self.cap_area * 1e-12 * self.fox[corner]
+
+
+def subcircuit(path, device):
+    text = "\n".join(read_lines(path))
+    block = re.search(rf"^\.subckt\s+{device}\b(.*?)^\.ends", text, re.S | re.M)
+    if not block:
+        raise KitError(f"{path} has no subcircuit {device}")
+    return block[1]
+
+
+def joined(block):
+    """The cards of a block without comment lines or white space."""
+    return "".join(re.sub(r"\s+", "", line) for line in block.splitlines() if not line.lstrip().startswith("*"))
+
+
+def expect(body, pattern, device, path):
+    match = re.search(pattern, body)
+    if not match:
+        raise KitError(f"{device} in {path} no longer has the form the sizing assumes ({pattern})")
+    return [float(group) for group in match.groups()]
+
+
+def check_resistor_model(path, device=RESISTOR_DEVICE):
+    """Constants of the scalable poly resistor. Every card that the hand model follows is matched whole."""
+    block = subcircuit(path, device)
+    elements = [line.split()[0] for line in block.splitlines()[1:] if line.strip() and line.lstrip()[0] not in ".+*"]
+    if elements != ["rhead", "rbody", "xc0", "xc1"]:
+        raise KitError(f"{device} in {path} holds {elements}, not the head, body and two substrate caps the sizing models")
+
+    body = joined(block)
+    n = NUMBER
+    mismatch = r"\*mismatch_factor\*MC_MM_SWITCH\*AGAUSS\(0,1\.0,1\)"
+    body_dw, polycd_dw = expect(body, rf"\.paramrbody_dw=\{{({n})\+sw_polycd\*({n})\}}", device, path)
+    (head_ps,) = expect(body, rf"\+rhead_ps=({n})\+", device, path)
+    crowding, below = expect(body, rf"\+weff=\{{w\+rbody_dw-({n})\*max\(({n})-w,0\)\+2\*sw_polycd\}}", device, path)
+    (dl,) = expect(body, rf"\+leff=\{{l\+({n})\}}", device, path)
+    (head_dw,) = expect(body, rf"rheadr0rbrhead_modelw=\{{weff\+({n})\}}l=1rbody", device, path)
+    expect(body, r"rbodyrbr1rbody_modelw=\{weff\}l=\{leff\}xc0", device, path)
+    cap_dl = [expect(body, rf"{name}bsky130_fd_pr__model__parasitic__cap_p2psw=\{{weff\}}l=\{{l\+({n})\}}m=0\.5", device, path)[0]
+              for name in ("xc0r0", "xc1r1")]
+    if cap_dl[0] != cap_dl[1]:
+        raise KitError(f"{device} in {path} has unequal substrate caps at its two ends")
+    expect(body, rf"\.modelrhead_modelr\+rsh=\{{rhead_ps\*sw_poly_head_res\*\(1\+sw_mm_sky130_fd_pr__res_generic_po_head"
+                 rf"{mismatch}/sqrt\(w\*mult\)\)\}}\.model", device, path)
+    (tnom,) = expect(body, rf"\.modelrbody_modelr\+rsh=\{{sw_sky130_fd_pr__res_high_po_rs\*\(1\+sw_mm_sky130_fd_pr__res_high_po"
+                           rf"{mismatch}/sqrt\(w\*l\*mult\)\)\}}\+tc1=\{{tc1sky130_fd_pr__res_generic_pobody\}}"
+                           rf"tc2=\{{tc2sky130_fd_pr__res_generic_pobody\}}tnom=({n})$", device, path)
+    return dict(body_dw=body_dw, polycd_dw=polycd_dw, head_ps=head_ps, crowding=(crowding, below), dl=dl,
+                head_dw=head_dw, cap_dl=cap_dl[0], tnom=tnom)
+
+
+def check_segment_device(path, device=SEGMENT_DEVICE, scalable=RESISTOR_DEVICE):
+    body = joined(subcircuit(path, device))
+    (w,) = expect(body, rf"^r0r1submult=1l=1x0r0r1sub{scalable}l=lw=({NUMBER})mult=mult$", device, path)
+    return w
+
+
+def check_substrate_cap(path, device="sky130_fd_pr__model__parasitic__cap_p2ps"):
+    body = joined(subcircuit(path, device))
+    (area,) = expect(body, rf"\.paramcrpf_precision=({NUMBER})c0r0subc=\{{l\*w\*crpf_precision\*1e-12\*sw_fox_poly_cap\}}$", device, path)
+    return area
+
+
+def read_resistor():
+    models = kit_root() / "libs.tech" / "combined"
+    continuous = models / "continuous"
+    form = check_resistor_model(continuous / "models_resistors.spice")
+    res = {corner: continuous / f"parameters_res_{corner}.spice" for corner in CORNERS}
+    cap = {corner: continuous / f"parameters_cap_{corner}.spice" for corner in CORNERS}
+    return ResistorModel(
+        w=check_segment_device(models / "rescap" / "sky130_fd_pr__model__res.model.spice"),
+        tc=tuple(read_param(continuous / "models_resistors.spice", f"{name}sky130_fd_pr__res_generic_pobody") for name in ("tc1", "tc2")),
+        sheet={corner: read_param(path, "sw_sky130_fd_pr__res_high_po_rs") for corner, path in res.items()},
+        head_factor={corner: read_param(path, "sw_poly_head_res") for corner, path in res.items()},
+        polycd={process: read_param(continuous / f"parameters_fet_{process}.spice", "sw_polycd") for process in PROCESSES},
+        mismatch_body=read_param(continuous / "models_global.spice", "sw_mm_sky130_fd_pr__res_high_po"),
+        mismatch_head=read_param(continuous / "models_global.spice", "sw_mm_sky130_fd_pr__res_generic_po_head"),
+        cap_area=check_substrate_cap(continuous / "models_capacitors.spice"),
+        fox={corner: read_param(path, "sw_fox_poly_cap") for corner, path in cap.items()},
+        **form,
+    )

@@ -69,6 +69,55 @@ MAGIC_RULE = re.compile(r"^\s*(width|spacing|surround)\s+\S+(?:\s+\S+)?\s+(\d+)\
 LISTED_RULES = {
     "via3.5": 0.09,   # met3 enclosure of via3 on two adjacent edges
     "cap2m.8": 0.14,  # via3 to capm2
+
+    # Devices, contacts and vias below met3. The KLayout deck leaves these out or checks them
+    # through derived shapes, and Magic states them in forms the parser does not read.
+    "diff/tap.2": 0.42,  # transistor width; the KLayout deck uses difftap.2 for the core diff width
+    "difftap.8": 0.18,   # n-well enclosure of p+ diff
+    "difftap.9": 0.34,   # n+ diff to n-well
+    "difftap.10": 0.18,  # n-well enclosure of n+ tap
+    "difftap.11": 0.13,  # p+ tap to n-well
+    "poly.4": 0.075,     # poly to diff, outside a gate
+    "poly.5": 0.055,     # poly to tap
+    "poly.7": 0.25,      # diff extension past a gate
+    "poly.8": 0.13,      # poly extension past a gate
+    "nsd.5a": 0.125,     # nsdm enclosure of diff and tap
+    "psd.5a": 0.125,     # psdm enclosure of diff and tap
+    "nsd.10b": 0.07011,  # n+ tap area, um2
+    "psd.10b": 0.07011,  # p+ tap area, um2
+    "licon.1": 0.17,     # licon size, exact
+    "licon.5a": 0.04,    # diff enclosure of licon
+    "licon.5c": 0.06,    # diff enclosure of licon, in one direction
+    "licon.7": 0.12,     # tap enclosure of licon, in one direction
+    "licon.8": 0.05,     # poly enclosure of poly licon
+    "licon.8a": 0.08,    # poly enclosure of poly licon, in one direction
+    "licon.9": 0.11,     # poly licon to psdm
+    "licon.11": 0.055,   # diff licon to gate
+    "licon.14": 0.19,    # poly licon to diff
+    "licon.15": 0.1,     # npc enclosure of poly licon
+    "li.5": 0.08,        # li enclosure of licon, in one direction
+    "li.6": 0.0561,      # li area, um2
+    "ct.1": 0.17,        # mcon size, exact
+    "ct.4": 0.0,         # li enclosure of mcon
+    "m1.4": 0.03,        # met1 enclosure of mcon
+    "m1.5": 0.06,        # met1 enclosure of mcon on two adjacent edges
+    "m1.6": 0.083,       # met1 area, um2
+    "via.4a": 0.055,     # met1 enclosure of via
+    "via.5a": 0.085,     # met1 enclosure of via on two adjacent edges
+    "m2.5": 0.085,       # met2 enclosure of via on two adjacent edges
+    "m2.6": 0.0676,      # met2 area, um2
+    "via2.5": 0.085,     # met2 enclosure of via2 on two adjacent edges (the deck's message says m3)
+    "m3.6": 0.24,        # met3 area, um2
+
+    # P+ poly precision resistor. Only the fuller KLayout deck (sky130A.lydrc) and Magic check these.
+    "poly.9": 0.48,      # poly resistor to poly or diff/tap
+    "rpm.3": 0.2,        # rpm enclosure of the poly resistor
+    "rpm.4": 0.11,       # psdm enclosure of the poly resistor
+    "rpm.5": 0.095,      # npc enclosure of the poly resistor
+    "licon.1b": 0.19,    # licon slot width on a poly resistor
+    "licon.1c": 2.0,     # licon slot length on a poly resistor
+    "licon.2c": 0.51,    # licon slots on a poly resistor, long edges facing
+    "P+ poly.1a": 0.35,  # xhrpoly width in Magic, which also bounds the body length
 }
 
 

@@ -1,0 +1,373 @@
+"""Multi-finger sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 with shorted dummy fingers."""
+
+from dataclasses import dataclass, field
+
+import numpy as np
+import laygo2.object as lo
+
+from domino.tech import GRID_NM, TechError, nm, rule, rule_nm
+from domino.tech import contacts
+from domino.primitives import guard_ring
+
+KINDS = {
+    "nfet": {"model": "sky130_fd_pr__nfet_01v8", "implant": ("nsdm", "nsd.5a"), "well": None, "tap": "p"},
+    "pfet": {"model": "sky130_fd_pr__pfet_01v8", "implant": ("psdm", "psd.5a"), "well": "nwell", "tap": "n"},
+}
+
+# Half of each spacing stays inside the abutment lines, so that devices can sit side by side in a row.
+# The implant and n-well are not listed: they reach the outline's sides and merge with a neighbour's.
+ROW_SPACING = {"diff": "difftap.3", "poly": "poly.2", "licon1": "licon.2", "li1": "li.3",
+               "mcon": "ct.2", "met1": "m1.2", "npc": "npc.2"}
+GATE_SIDES = ("top", "bottom")
+DUMMY_TIES = ("terminal", "body")
+
+
+@dataclass
+class Plan:
+    """One device, drawn with its gate contact on top and its outline's lower left corner at (0, 0)."""
+    kind: str
+    w: int              # per finger, nm
+    l: int
+    fingers: int
+    dummies: int
+    dummy_tie: str
+    gate_pitch: int
+    width: int
+    height: int
+    diffusion: list     # [[x0, y0], [x1, y1]]
+    abutment: tuple = (0, 0)   # x of the lines a row neighbour may reach; the n-well margin lies outside
+    shapes: list = field(default_factory=list)     # (layer, [[x0, y0], [x1, y1]])
+    pins: dict = field(default_factory=dict)       # met1 boxes of g, s, d, and b with dummy_tie "body"
+    edges: dict = field(default_factory=dict)      # layer -> its highest y, on the gate side
+
+    @property
+    def model(self):
+        return KINDS[self.kind]["model"]
+
+    @property
+    def total_w(self):
+        return self.w * self.fingers
+
+
+def _kind(kind):
+    if kind not in KINDS:
+        raise TechError(f"unknown device kind {kind!r}; expected one of {', '.join(KINDS)}")
+    return KINDS[kind]
+
+
+def _count(value, what, least):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
+        raise TechError(f"{what} must be a whole number, not {value!r}")
+    if value < least:
+        raise TechError(f"{what} {value} is below {least}: a device needs at least {least}")
+    return int(value)
+
+
+def _length(value_um, what):
+    if isinstance(value_um, bool) or not isinstance(value_um, (int, float, np.integer, np.floating)):
+        raise TechError(f"{what} {value_um!r} is not a length in um")
+    return nm(value_um)
+
+
+def _ceil(value):
+    return -(-int(value) // GRID_NM) * GRID_NM
+
+
+def _grow_to_area(box, area_um2):
+    """Lengthen a horizontal strap evenly at both ends until it holds a minimum area."""
+    (x0, y0), (x1, y1) = box
+    need = -(-int(round(area_um2 * 1e6)) // (y1 - y0))
+    if need <= x1 - x0:
+        return box
+    extra = _ceil((need - (x1 - x0) + 1) // 2)
+    return [[x0 - extra, y0], [x1 + extra, y1]]
+
+
+# PLAN
+
+def check(kind, w_um, l_um, fingers, dummies, dummy_tie="terminal"):
+    """Parameters in nm; raises TechError naming the rule before anything is drawn."""
+    _kind(kind)
+    if dummy_tie not in DUMMY_TIES:
+        raise TechError(f"dummy_tie {dummy_tie!r} is neither terminal nor body")
+    fingers = _count(fingers, "fingers", 1)
+    dummies = _count(dummies, "dummies", 1)
+    w, l = _length(w_um, "W"), _length(l_um, "L")
+    if w < rule_nm("diff/tap.2"):
+        raise TechError(f"W {w_um} um is below diff/tap.2 ({rule_nm('diff/tap.2') / 1000} um transistor width)")
+    if l < rule_nm("poly.1a"):
+        raise TechError(f"L {l_um} um is below poly.1a ({rule_nm('poly.1a') / 1000} um poly width)")
+    return w, l, fingers, dummies
+
+
+def plan(kind, w_um, l_um, fingers=1, dummies=1, dummy_tie="terminal"):
+    """Check the parameters and lay the device out; nothing is drawn.
+
+    dummy_tie "terminal" puts each dummy's gate on the terminal beside it, so that gate, source and
+    drain are one net and LVS drops the dummy. "body" brings the dummy gates out on pin b instead;
+    LVS then sees each dummy as an off device on s (or d), which the schematic must list.
+    """
+    w, l, fingers, dummies = check(kind, w_um, l_um, fingers, dummies, dummy_tie)
+    spec = KINDS[kind]
+    diff = contacts.contact("licon_diff")
+    gate = contacts.contact("licon_poly")
+    mcon = contacts.contact("mcon")
+    cut = diff.size
+    to_gate = rule_nm("licon.11")
+    gate_pitch = l + 2 * to_gate + cut
+    columns = fingers + 2 * dummies + 1
+    outer = max(diff.below_all, rule_nm("poly.7") - to_gate - cut)
+    first, last = dummies, dummies + fingers
+    shapes = []
+
+    def add(layer, x0, y0, x1, y1):
+        shapes.append((layer, [[x0, y0], [x1, y1]]))
+
+    def column_x(index):
+        return outer + index * gate_pitch
+
+    def gate_x(index):
+        return column_x(index) + cut + to_gate
+
+    def net(index):
+        index = min(max(index, first), last)
+        return "s" if (index - first) % 2 == 0 else "d"
+
+    # DIFFUSION AND SOURCE/DRAIN CONTACTS
+    right = column_x(columns - 1) + cut + outer
+    add("diff", 0, 0, right, w)
+    stack = contacts.positions("licon_diff", diff.below_end, w - diff.below_end)
+    stack_top = stack[-1] + cut
+    for index in range(columns):
+        for y in stack:
+            add("licon1", column_x(index), y, column_x(index) + cut, y + cut)
+
+    # SOURCE AND DRAIN STRAPS BELOW
+    s_via = -(mcon.above_all + mcon.size)
+    s_strap = [s_via - mcon.above_all, 0]
+    d_top = s_strap[0] - rule_nm("m1.2")
+    d_via = d_top - mcon.above_all - mcon.size
+    d_strap = [d_via - mcon.above_all, d_top]
+    vias = {"s": [], "d": []}
+    for index in range(columns):
+        x = column_x(index)
+        if first <= index <= last:
+            name = net(index)
+            bottom = s_via if name == "s" else d_via
+            vias[name].append(x)
+            add("mcon", x, bottom, x + cut, bottom + mcon.size)
+        else:
+            bottom = s_via
+        add("li1", x, bottom, x + cut, stack_top + diff.above_end)
+
+    # Each dummy's outer diffusion joins its inner neighbour by li, so the dummy is shorted.
+    for start, end in ((0, first), (last, columns - 1)):
+        add("li1", column_x(start), s_via, column_x(end) + cut, s_via + rule_nm("li.1"))
+
+    pins = {}
+    for name, (y0, y1) in (("s", s_strap), ("d", d_strap)):
+        box = [[min(vias[name]) - mcon.above_end, y0], [max(vias[name]) + cut + mcon.above_end, y1]]
+        pins[name] = _grow_to_area(box, rule("m1.6"))
+
+    # GATE AND DUMMY-GATE ROWS ABOVE
+    gate_y = max(w + rule_nm("licon.14"),
+                 w + rule_nm("poly.4") + gate.below_end,
+                 stack_top + rule_nm("licon.4") + gate.marker_all,
+                 stack_top + diff.above_end + rule_nm("li.3"))
+    if kind == "pfet":
+        gate_y = max(gate_y, w + rule_nm("psd.5a") + rule_nm("licon.9"))
+    dummy_y = gate_y + cut + max(2 * gate.below_end + rule_nm("poly.2"), rule_nm("li.3"), rule_nm("ct.2"),
+                                 2 * mcon.above_all + rule_nm("m1.2"))
+    offset = contacts.snap((l - cut) // 2)
+
+    def contact_row(indices, y, poly_top, vias):
+        xs = [gate_x(index) + offset for index in indices]
+        for index in indices:
+            add("poly", gate_x(index), -rule_nm("poly.8"), gate_x(index) + l, poly_top)
+        add("poly", min(min(xs) - gate.below_all, gate_x(indices[0])), y - gate.below_end,
+            max(max(xs) + cut + gate.below_all, gate_x(indices[-1]) + l), y + cut + gate.below_end)
+        li = _grow_to_area([[min(xs) - gate.above_end, y], [max(xs) + cut + gate.above_end, y + cut]],
+                           rule("li.6"))
+        add("li1", li[0][0], li[0][1], li[1][0], li[1][1])
+        for x in xs:
+            add("licon1", x, y, x + cut, y + cut)
+            if vias:
+                add("mcon", x, y, x + cut, y + cut)
+        return xs
+
+    real = contact_row(list(range(first, last)), gate_y, gate_y + cut + gate.below_end, True)
+    box = [[min(real) - mcon.above_end, gate_y - mcon.above_all],
+           [max(real) + cut + mcon.above_end, gate_y + cut + mcon.above_all]]
+    pins["g"] = _grow_to_area(box, rule("m1.6"))
+    dummy_xs = []
+    for group, outside in ((range(0, first), 0), (range(last, columns - 1), columns - 1)):
+        xs = contact_row(list(group), dummy_y, dummy_y + cut + gate.below_end, dummy_tie == "body")
+        dummy_xs += xs
+        if dummy_tie == "terminal":
+            # The outermost column's li runs up past the gate row to the dummy gates.
+            x = column_x(outside)
+            add("li1", x, stack_top, x + cut, dummy_y + cut)
+            add("li1", min(x, min(xs)), dummy_y, max(x + cut, max(xs) + cut), dummy_y + cut)
+    if dummy_tie == "body":
+        box = [[min(dummy_xs) - mcon.above_end, dummy_y - mcon.above_all],
+               [max(dummy_xs) + cut + mcon.above_end, dummy_y + cut + mcon.above_all]]
+        pins["b"] = _grow_to_area(box, rule("m1.6"))
+    every = real + dummy_xs
+    margin = gate.marker_all
+    add("npc", min(every) - margin, gate_y - margin, max(every) + cut + margin, dummy_y + cut + margin)
+    for box in pins.values():
+        add("met1", box[0][0], box[0][1], box[1][0], box[1][1])
+
+    # OUTLINE, IMPLANT AND WELL
+    implant, enclosure = spec["implant"]
+    implant_margin = rule_nm(enclosure)
+    well_margin = rule_nm("difftap.8") if spec["well"] else 0
+    keep_left = min([-implant_margin] + [box[0][0] - _ceil((rule_nm(ROW_SPACING[layer]) + 1) // 2)
+                                         for layer, box in shapes])
+    keep_right = max([right + implant_margin] + [box[1][0] + _ceil((rule_nm(ROW_SPACING[layer]) + 1) // 2)
+                                                 for layer, box in shapes])
+    # A lone pfet needs its well margin at the sides too; in a row the neighbour's well covers it.
+    left, right = min(keep_left, -well_margin), max(keep_right, right + well_margin)
+    right += (right - left) % (2 * GRID_NM)
+    add(implant, left, -implant_margin, right, w + implant_margin)
+    if spec["well"]:
+        low, high = -well_margin, w + well_margin
+        short = rule_nm("nwell.1") - (high - low)
+        if short > 0:
+            low -= _ceil((short + 1) // 2)
+            high += _ceil((short + 1) // 2)
+        add(spec["well"], left, low, right, high)
+    bottom = min(box[0][1] for _layer, box in shapes)
+    top = max(box[1][1] for _layer, box in shapes)
+
+    def shift(box):
+        return [[box[0][0] - left, box[0][1] - bottom], [box[1][0] - left, box[1][1] - bottom]]
+
+    result = Plan(kind=kind, w=w, l=l, fingers=fingers, dummies=dummies, dummy_tie=dummy_tie,
+                  gate_pitch=gate_pitch, width=right - left, height=top - bottom,
+                  diffusion=shift([[0, 0], [column_x(columns - 1) + cut + outer, w]]),
+                  abutment=(keep_left - left, keep_right - left))
+    result.shapes = [(layer, shift(box)) for layer, box in shapes]
+    result.pins = {name: shift(box) for name, box in pins.items()}
+    for layer, box in result.shapes:
+        result.edges[layer] = max(result.edges.get(layer, 0), box[1][1])
+    return result
+
+
+def row_offset(first, second=None):
+    """Origin to origin, in nm, of two planned devices of one kind side by side, second on the right.
+
+    Their implants, and the n-wells of pfets, overlap and merge; every other layer keeps its spacing.
+    """
+    second = second or first
+    if first.kind != second.kind:
+        raise TechError(f"a row holds one kind of device, not {first.kind} beside {second.kind}")
+    return first.abutment[1] - second.abutment[0]
+
+
+def row_pitch(first, second=None):
+    """Smallest centre-to-centre distance, in nm, of two planned devices of one kind side by side."""
+    second = second or first
+    return row_offset(first, second) + (second.width - first.width) // 2
+
+
+# DRAWING
+
+def _transform(box, origin, mirror, height):
+    (x0, y0), (x1, y1) = box
+    if mirror:
+        y0, y1 = height - y1, height - y0
+    return [[x0 + origin[0], y0 + origin[1]], [x1 + origin[0], y1 + origin[1]]]
+
+
+def _origin(origin):
+    origin = (int(origin[0]), int(origin[1]))
+    if origin[0] % GRID_NM or origin[1] % GRID_NM:
+        raise TechError(f"origin {origin} is off the {GRID_NM} nm manufacturing grid")
+    return origin
+
+
+def _append(design, prefix, name, rects):
+    """Shapes of one drawn part as a laygo2 virtual instance, so a prefix keeps two parts apart."""
+    key = f"{prefix}{name}"
+    if key in design.elements:
+        raise TechError(f"{key} is already drawn in {design.name}; give another prefix")
+    elements = {f"r{index}": rect for index, rect in enumerate(rects)}
+    design.append(lo.VirtualInstance(name=key, libname="domino", cellname=name, xy=np.array([0, 0]),
+                                     native_elements=elements, transform="R0"))
+
+
+def draw(design, layout, origin=(0, 0), gate_side="top", prefix=""):
+    """Draw a planned device with its outline's lower left corner at origin; returns met1 pin boxes.
+
+    The boxes are g (all gates), s and d (fingers joined; both ends are s with an even finger count),
+    and b (the dummy gates) when the plan ties them to the body. gate_side "bottom" mirrors the
+    device, so the gate and dummy-gate rows sit below the diffusion.
+    """
+    if gate_side not in GATE_SIDES:
+        raise TechError(f"gate_side {gate_side!r} is neither top nor bottom")
+    origin = _origin(origin)
+    mirror = gate_side == "bottom"
+    rects = [lo.Rect(xy=_transform(box, origin, mirror, layout.height), layer=[layer, "drawing"])
+             for layer, box in layout.shapes]
+    _append(design, prefix, layout.kind, rects)
+    return {name: _transform(box, origin, mirror, layout.height) for name, box in layout.pins.items()}
+
+
+def body_tap(layout, origin=(0, 0), gate_side="top"):
+    """Shapes of a body tap beyond the dummy-gate row, and its met1 box joined to pin b.
+
+    Returns (rects, tap met1 box, outline of device and tap).
+    """
+    origin = _origin(origin)
+    spec = KINDS[layout.kind]
+    edges = layout.edges
+    inset = guard_ring.band_inset()
+    tap_y = max(edges["poly"] + rule_nm("poly.5"),
+                edges["licon1"] + rule_nm("licon.14"),
+                edges["licon1"] + rule_nm("licon.9") + rule_nm("psd.5a"),
+                edges["npc"] + rule_nm("licon.4") - inset,
+                edges["li1"] + rule_nm("li.3") - inset,
+                edges["mcon"] + rule_nm("ct.2") - inset)
+    x0, x1 = layout.diffusion[0][0], layout.diffusion[1][0]
+    shapes, met1 = guard_ring.tap_strip(spec["tap"], [[x0, tap_y], [x1, tap_y + guard_ring.tap_width()]])
+    boxes = [(rect.layer[0], np.asarray(rect.xy).tolist()) for rect in shapes]
+    # The tap's implant reaches the outline's sides, as the device's does, so neighbours merge.
+    implant = guard_ring.KINDS[spec["tap"]][0]
+    boxes = [(layer, [[0, box[0][1]], [layout.width, box[1][1]]] if layer == implant else box)
+             for layer, box in boxes]
+    if "b" in layout.pins:
+        b = layout.pins["b"]
+        boxes.append(("met1", [[max(b[0][0], met1[0][0]), b[0][1]], [min(b[1][0], met1[1][0]), met1[1][1]]]))
+    if spec["well"]:
+        well_low = min(box[0][1] for layer, box in layout.shapes if layer == spec["well"])
+        well_top = max(box[1][1] for layer, box in boxes if layer == spec["well"])
+        boxes.append((spec["well"], [[0, well_low], [layout.width, well_top]]))
+    top = max(layout.height, max(box[1][1] for _layer, box in boxes))
+    left = min(0, min(box[0][0] for _layer, box in boxes))
+    right = max(layout.width, max(box[1][0] for _layer, box in boxes))
+    mirror = gate_side == "bottom"
+    outline = [[left, 0], [right, top]]
+
+    def place(box):
+        return _transform(box, origin, mirror, layout.height)
+
+    rects = [lo.Rect(xy=place(box), layer=[layer, "drawing"]) for layer, box in boxes]
+    return rects, place(met1), place(outline)
+
+
+# STANDALONE CELL
+
+def write_device(path, kind, w_um, l_um, fingers=1, dummies=1, cellname="mos", dummy_tie="terminal"):
+    """One device with its body tap and pins D, G, S and B; nothing is written if a check fails."""
+    from domino import gds
+    from domino.primitives.cap_array import add_pins
+
+    layout = plan(kind, w_um, l_um, fingers, dummies, dummy_tie)
+    design = lo.Design(name=cellname, libname="domino")
+    pins = draw(design, layout)
+    rects, tap, _outline = body_tap(layout)
+    _append(design, "", "body_tap", rects)
+    names = {"D": pins["d"], "G": pins["g"], "S": pins["s"], "B": tap}
+    add_pins(design, names, {net: "met1" for net in names})
+    return gds.write(design, path, cellname)

@@ -53,3 +53,172 @@ The sampled noise is sqrt(2kT/C), differential, with C the nominal capacitance p
 |---|---|---|
 | 27 C | 43.4 | 253.7 |
 | 125 C | 49.9 | 253.7 |
+
+# Resistor DAC
+
+The resistor DAC is a string of 32 sky130_fd_pr__res_high_po_1p41 segments between VREFP and VREFN. A pfet between VREFP and the top of the string and an nfet between its bottom and VREFN power it down (gates on EN_B and EN). Each tap has one switch to the P output and one to the N output, and the N output takes tap 32 - k when the P output takes tap k. The segments are 9.90 um long, so the string draws 22.0 uA at tt, 1.8 V and 27 C. With the power-down pair the DAC holds 72 transistors.
+
+| Part | Device | Size (W per finger, L 0.15 um unless given) |
+|---|---|---|
+| segment | sky130_fd_pr__res_high_po_1p41 | 1.41 um x 9.90 um |
+| tap switch, taps 1 to 15 | nfet_01v8 | 0.65 um |
+| tap switch, taps 20 to 31 | pfet_01v8 | 1.65 um |
+| tap switch, taps 16 to 19 | transmission gate | n 6 x 2 um, p 6 x 2 um |
+| power-down, top | pfet_01v8 | 40 x 4 um, L 0.25 um |
+| power-down, bottom | nfet_01v8 | 5 x 4 um |
+
+Every kit value below is read from $PDK_ROOT/sky130A when the sizing runs. Every transistor figure comes from ngspice runs of the kit's models made by the same command, one thread a run, in build/sizing/rdac.
+
+## Segment
+
+The 1p41 device is the scalable sky130_fd_pr__res_high_po at w = 1.41 um (libs.tech/combined/rescap/sky130_fd_pr__model__res.model.spice). Its model (continuous/models_resistors.spice) is a head resistance in series with the body, and the sizing checks it against the cards below and stops when they change.
+
+- The effective width is weff = w + rbody_dw, with rbody_dw = -0.001 um + 2e+06 x sw_polycd. sw_polycd comes from the transistor corner, so the resistor's width follows the transistor process.
+- The head is R_head = rhead_ps x sw_poly_head_res / (weff + 0.1558 um), with rhead_ps = 345.831 ohm and no temperature coefficient.
+- The body is R_body = sw_sky130_fd_pr__res_high_po_rs x (L + 0.247 um) / weff x (1 + tc1 dT + tc2 dT^2), with dT from 30 C, tc1 = 0.000514 and tc2 = 1.22e-06.
+
+We take the segment length on a 0.05 um step whose string draws nearest 22 uA at 1.8 V, nominal resistors, tt and 27 C. A string of 32 of the kit's subcircuits in ngspice draws the hand model's current within 0.1 % at every corner and temperature below, and the sizing stops otherwise.
+
+| Resistor corner | Transistor corner (sw_polycd) | sw_..._res_high_po_rs (ohm/sq) | sw_poly_head_res | R_head (ohm) | R_body at 27 C (ohm) | R_segment at 27 C (ohm) |
+|---|---|---|---|---|---|---|
+| nom | tt (+0.0 nm) | 325 | 1 | 221.0 | 2336.9 | 2557.9 |
+| high | ss (+5.5 nm) | 370 | 1.125 | 246.9 | 2639.9 | 2886.8 |
+| low | ff (-5.5 nm) | 277 | 0.875 | 194.7 | 2007.5 | 2202.2 |
+
+The string current below is taken with both power-down switches on, as the rdac_on_current row measures it.
+
+| Corner | Temperature (C) | R_segment (ohm) | String (kohm) | Current (uA) |
+|---|---|---|---|---|
+| tt, 1.8 V | -40 | 2491.3 | 79.72 | 22.56 |
+| tt, 1.8 V | 27 | 2557.9 | 81.85 | 21.97 |
+| tt, 1.8 V | 125 | 2701.6 | 86.45 | 20.80 |
+| slow_hot (ss, 1.62 V, high R and C) | -40 | 2811.5 | 89.97 | 17.99 |
+| slow_hot (ss, 1.62 V, high R and C) | 27 | 2886.8 | 92.38 | 17.52 |
+| slow_hot (ss, 1.62 V, high R and C) | 125 | 3049.0 | 97.57 | 16.59 |
+| fast_cold (ff, 1.98 V, low R and C) | -40 | 2145.0 | 68.64 | 28.83 |
+| fast_cold (ff, 1.98 V, low R and C) | 27 | 2202.2 | 70.47 | 28.07 |
+| fast_cold (ff, 1.98 V, low R and C) | 125 | 2325.6 | 74.42 | 26.58 |
+
+## Settling model
+
+After the eighth CDAC decision the P output leaves tap 16 for tap 8 or 24, and the next three decisions move it by 4, 2 and 1 taps, so every tap but 16 ends exactly one move. The N output makes the mirror moves. A move must settle to VT/128 on the LSB node, a quarter of a tap step, within two 25 ns cycles less the comparator's 8 ns, which is 42 ns.
+
+- The LSB node settles through the string's Thevenin resistance at the tap, R_th = R_segment x k (32 - k) / 32 with the power-down switches added at the ends, in series with the switch, into the load on the output.
+- The switch current I is measured along the move, from the side the move comes from, with 0.25 to 8 tap steps across the switch up to the start of the move. The error is e = d + I R_th for a drop d, and a move of s taps takes C x the integral of de / I(e) from s tap steps down to the band. A linear switch gives (R_on + R_th) C ln(4 s). A switch in weak inversion passes less than its small-signal conductance at larger drops, while one whose source is the moving output gains gate drive early in the move, and the integral counts both.
+- The first moves, onto taps 8 and 24, also wait for the string to wake from power-down. We add the string's slowest mode, R_string x C_string / pi^2, over ln(4/pi x 128) time constants, which takes a whole-rail error to the same band.
+- Charge injected by the switch edges is not modelled.
+- The two outputs move in opposite directions, so the other output's current through the string works against this one's error and is left out.
+- Tap 16 ends no move. We hold it to the one-tap case, so that a return to VCM through the string settles as well.
+
+The switches are sized at ss, 1.62 V, -40 C, with high resistors and capacitors (slow_hot at -40 C), where mid-rail switches are weakest. The hand model may use 28 ns, two thirds of the budget, at every corner and temperature, and the rest is kept for what it leaves out. Half of the budget is out of reach for these switches, because with the chosen kinds no sizes settle faster than 23.9 ns everywhere.
+
+## Tap switches
+
+Each candidate is run at every tap voltage k x VT/32, its gate at VDDA (nfet) or 0 (pfet) and its body at VSS or VDDA, in one DC sweep of the drop across it. The runs cover tt at 1.8 V, ss at 1.62 V and ff at 1.98 V, each at -40, 27 and 125 C. Nfets are tried at taps 1 to 24 and pfets at taps 8 to 31, with widths from 0.42 um to 2 um in one finger and 2.5 um to 24 um in 2 to 12 fingers. The drain, on the output side, is the diffusion with fewer strips, each 0.29 um wide.
+
+The kinds follow the tap voltage, with nfets from tap 1 up, pfets from tap 31 down and transmission gates between, and one size for each kind. Both halves of a transmission gate have the same finger count. For every split each kind starts at its smallest candidate and moves up the list until every move meets the target at every corner with the load of the others, and the split with the least total width is kept.
+
+| Kind | Taps | Size | Worst R_on at a quarter step, sizing point (kohm) | At tap |
+|---|---|---|---|---|
+| nfet_01v8 | 1 to 15 | 0.65 um | 135.4 | 15 |
+| pfet_01v8 | 20 to 31 | 1.65 um | 83.2 | 20 |
+| transmission gate | 16 to 19 | n 6 x 2 um, p 6 x 2 um | 83.6 | 18 |
+
+The table gives the worst move at the sizing point with one kind a size smaller or larger. A smaller switch misses the target, and a larger one adds junction capacitance to every move, which takes back most or all of what it gains.
+
+| Kind | One size down | Worst move (ns) | Chosen | Worst move (ns) | One size up | Worst move (ns) |
+|---|---|---|---|---|---|---|
+| nfet_01v8 | 0.5 um | 46.56 | 0.65 um | 27.63 | 0.84 um | 28.11 |
+| pfet_01v8 | 1.3 um | 29.77 | 1.65 um | 27.63 | 2 um | 26.02 |
+| transmission gate | n 5 x 2 um, p 5 x 2 um | 28.12 | n 6 x 2 um, p 6 x 2 um | 27.63 | n 8 x 2 um, p 8 x 2 um | 30.89 |
+
+## Load
+
+The LSB capacitor is one unit at the high capacitor corner (40.18 fF), in series with the rest of its array, 127 units and the 131.1 fF top-plate parasitic of the unit sizing. The wiring of the LSB bottom plate, the cdac bus and the route to the resistor DAC, is an estimate of 20 fF. Every switch on the output adds its drain capacitance, taken from an ngspice AC run at 10 MHz with the gate off, or on for the selected switch, at taps 0, 8, 16, 24 and 32 and interpolated between them. Both devices of a transmission gate count.
+
+| Part, at tap 24 at the sizing point | Load (fF) |
+|---|---|
+| LSB capacitor in series with its array | 39.9 |
+| wiring (estimate) | 20.0 |
+| switch drains, 30 off and one on | 62.9 |
+| total | 122.8 |
+
+## Settling at the sizing point
+
+The string wakes with 206 fF on its taps (segment substrate capacitance and two switch sources a tap), a time constant of 1.88 ns and 9.57 ns to the band. The worst 8-tap move takes 20.89 ns (onto tap 24) and the worst move of any size 27.63 ns (onto tap 20).
+
+| Tap | Voltage (V) | Kind | R_on at a quarter step (kohm) | R_Thevenin (kohm) | Load (fF) | Move (taps) | Settling (ns) |
+|---|---|---|---|---|---|---|---|
+| 1 | 0.051 | n | 1.59 | 2.76 | 126.4 | 1 | 0.76 |
+| 2 | 0.101 | n | 1.69 | 5.31 | 125.8 | 2 | 1.83 |
+| 3 | 0.152 | n | 1.77 | 7.68 | 125.3 | 1 | 1.64 |
+| 4 | 0.203 | n | 1.95 | 9.87 | 124.7 | 4 | 4.09 |
+| 5 | 0.253 | n | 2.14 | 11.89 | 124.1 | 1 | 2.41 |
+| 6 | 0.304 | n | 2.31 | 13.73 | 123.6 | 2 | 4.12 |
+| 7 | 0.354 | n | 2.60 | 15.40 | 123.0 | 1 | 3.07 |
+| 8 | 0.405 | n | 3.13 | 16.89 | 122.4 | 8 from power-down | 18.10 |
+| 9 | 0.456 | n | 3.78 | 18.21 | 122.3 | 1 | 3.73 |
+| 10 | 0.506 | n | 4.85 | 19.35 | 122.1 | 2 | 6.15 |
+| 11 | 0.557 | n | 6.17 | 20.32 | 121.9 | 1 | 4.48 |
+| 12 | 0.608 | n | 9.58 | 21.11 | 121.8 | 4 | 10.20 |
+| 13 | 0.658 | n | 22.13 | 21.72 | 121.6 | 1 | 7.50 |
+| 14 | 0.709 | n | 44.16 | 22.16 | 121.4 | 2 | 15.29 |
+| 15 | 0.759 | n | 135.39 | 22.42 | 121.3 | 1 | 23.90 |
+| 16 | 0.810 | t | 18.42 | 22.51 | 126.0 | 1, held | 7.26 |
+| 17 | 0.861 | t | 72.67 | 22.42 | 126.5 | 1 | 17.78 |
+| 18 | 0.911 | t | 83.65 | 22.16 | 126.9 | 2 | 25.34 |
+| 19 | 0.962 | t | 41.86 | 21.72 | 127.3 | 1 | 12.00 |
+| 20 | 1.013 | p | 83.16 | 21.11 | 122.0 | 4 | 27.63 |
+| 21 | 1.063 | p | 34.78 | 20.32 | 122.2 | 1 | 9.06 |
+| 22 | 1.114 | p | 20.88 | 19.35 | 122.4 | 2 | 10.57 |
+| 23 | 1.164 | p | 12.60 | 18.21 | 122.6 | 1 | 5.25 |
+| 24 | 1.215 | p | 8.79 | 16.90 | 122.8 | 8 from power-down | 20.89 |
+| 25 | 1.266 | p | 6.35 | 15.40 | 123.2 | 1 | 3.71 |
+| 26 | 1.316 | p | 5.22 | 13.74 | 123.6 | 2 | 4.86 |
+| 27 | 1.367 | p | 4.62 | 11.89 | 124.0 | 1 | 2.84 |
+| 28 | 1.417 | p | 4.02 | 9.87 | 124.3 | 4 | 4.81 |
+| 29 | 1.468 | p | 3.48 | 7.68 | 124.7 | 1 | 1.93 |
+| 30 | 1.519 | p | 3.24 | 5.31 | 125.1 | 2 | 2.23 |
+| 31 | 1.569 | p | 2.97 | 2.76 | 125.5 | 1 | 1.00 |
+
+## Settling at the corners
+
+The rdac_settle bench measures the 8-tap moves from power-down at every corner and temperature against 42 ns. The hand figures for it are below, with the worst move of any size for comparison.
+
+| Corner | Temperature (C) | 16 to 8 (ns) | 16 to 24 (ns) | Worst move (ns) |
+|---|---|---|---|---|
+| tt, 1.8 V | -40 | 14.15 | 15.18 | 15.18 (tap 24) |
+| tt, 1.8 V | 27 | 14.80 | 15.44 | 15.44 (tap 24) |
+| tt, 1.8 V | 125 | 15.91 | 16.22 | 16.22 (tap 24) |
+| slow_hot (ss, 1.62 V, high R and C) | -40 | 18.10 | 20.89 | 27.63 (tap 20) |
+| slow_hot (ss, 1.62 V, high R and C) | 27 | 18.94 | 20.10 | 20.10 (tap 24) |
+| slow_hot (ss, 1.62 V, high R and C) | 125 | 20.40 | 20.68 | 20.68 (tap 24) |
+| fast_cold (ff, 1.98 V, low R and C) | -40 | 10.80 | 11.40 | 11.40 (tap 24) |
+| fast_cold (ff, 1.98 V, low R and C) | 27 | 11.27 | 11.72 | 11.72 (tap 24) |
+| fast_cold (ff, 1.98 V, low R and C) | 125 | 12.13 | 12.42 | 12.42 (tap 24) |
+
+## Mismatch
+
+The body's mismatch in the model is sw_mm_sky130_fd_pr__res_high_po / sqrt(W L), the 2.06 % / sqrt(W L) of the plan. The head has its own term, sw_mm_sky130_fd_pr__res_generic_po_head / sqrt(W), which is of the same size at this length, so both are counted. A tap step is one segment over the mean of all 32. A code step moves each side by one tap on two different segments, each worth half an LSB, so the DNL it adds has sigma_step / sqrt(2).
+
+| Quantity | Value |
+|---|---|
+| sw_mm_sky130_fd_pr__res_high_po (models_global.spice) | 2.060e-02 |
+| sw_mm_sky130_fd_pr__res_generic_po_head (models_global.spice) | 6.300e-02 |
+| sigma of the body, relative | 0.551% |
+| sigma of the head, relative | 5.31% |
+| sigma_segment | 0.681% |
+| sigma_step, of the mean step | 0.670% |
+| rdac_step_min at 0.5 and rdac_step_max at 1.5, from the mean | 75 sigma |
+| largest of 1280 steps (40 samples) expected near | 3.4 sigma |
+| sigma of the DNL added | 0.0047 LSB |
+| 4 sigma of the DNL added | 0.019 LSB |
+
+## Power-down switches
+
+The drops across the two switches shorten every tap step by the same fraction, (dV_top + dV_bottom) / VT. Each switch may drop at most 1/50 of a tap step at 22 uA at the sizing point (1.01 mV), so the steps are at most 1/800 short, and the 16 steps that stand for one CDAC unit come out 0.02 LSB short. Off, with VT across it, each must leak at most 10 nA at every corner and temperature, a tenth of the rdac_off_current row. All of the string's current while off passes the top switch, so its leakage bounds the row. At L 0.15 um a pfet leaks 148 nA per um of width at fast_cold and 125 C, so the top switch is drawn longer. Each is the candidate of least gate area that meets both limits.
+
+| Switch | Device | R at the sizing point (ohm) | Drop at 22 uA (mV) | Off at fast_cold, 125 C (nA) | Off, worst of every corner and temperature (nA) |
+|---|---|---|---|---|---|
+| top, gate EN_B | pfet_01v8, 40 x 4 um, L 0.25 um | 42.4 | 0.93 | 1.22 | 1.22 |
+| bottom, gate EN | nfet_01v8, 5 x 4 um | 38.3 | 0.84 | 8.43 | 8.43 |
