@@ -19,7 +19,7 @@ First review
      - Two shorted RDAC taps narrow two codes to 16/31 LSB, a DNL of about -0.48 LSB, which no DNL row at 0.9 LSB can catch.
      - serious
      - The layout-only short is left to LVS. The design version is aimed at the tap-step rows (rdac_step_min, rdac_step_max).
-     - open: faults rdac_taps_shorted and rdac_taps_shorted_design, with the resistor DAC and the linearity bench.
+     - Fault rdac_taps_shorted (met4 from tap 15 to tap 16 in the layout generator only) is caught by lvs in ``signoff run signoff/sar_core.toml``: 31 resistors in the layout against 32 in the schematic. Open: rdac_taps_shorted_design and the tap-step rows, with the linearity bench.
    * - R2
      - Probes 0.25 LSB either side of a predicted edge cannot give a code width, and a common shift puts both probes on one side.
      - serious
@@ -44,12 +44,12 @@ First review
      - Mid-rail switches stop conducting at ss, 1.62 V, -40 C (290 to 740 kOhm for a small transmission gate), so the tap tree and VCM switches would not settle.
      - serious
      - Mid-rail switches sized at that crossing, one-hot single-device tap switches, a gate-boosted VCM switch where needed, settling rows at three temperatures.
-     - open: rdac and DAC switch benches, make crossings.
+     - Resistor DAC: the sizing code sizes every tap switch at ss, 1.62 V, -40 C (doc/sizing.md), and the rows rdac_settle (8-tap moves from power-down) and rdac_settle_mid (one-tap moves onto taps 15 and 17) hold 42 ns at -40 C, 27 C and 125 C at every corner. The slow_hot corner at -40 C is that crossing. On the extracted rdac the worst figures are 35.5 ns and 39.7 ns, both there (doc/rdac.md). The second leaves 2.3 ns, so the mid taps are the rdac's narrowest margin. Open: the DAC switch bench and make crossings.
    * - R7
      - CI was budgeted by CPU over 8 cores, but the faults check runs last, and binary tap trees would hold 248 transistors.
      - serious
      - Budget by wall time on the critical path, FFT in segments, one-hot tap switches, seconds of each check recorded in doc/ci_time.md.
-     - doc/ci_time.md, started with the cdac checks. The rdac transistor count and the sar_analog seconds are open.
+     - doc/ci_time.md, with each landing's checks. The rdac holds 72 transistors (one-hot single devices: nfets on taps 1 to 15, transmission gates on 16 to 19, pfets on 20 to 31, for both outputs, and two power-down switches), counted by LVS in ``signoff run signoff/sar_core.toml`` (106 devices with the 34 resistors). The sar_analog seconds are open.
    * - R8
      - Bit-exact codes from two models disagree often on DC inputs near edges, and zero-delay RTL moves the sampling instant.
      - moderate

@@ -116,6 +116,16 @@ def test_slow_ramp_never_settles():
         settling_time(time, value, START, 1.0, BAND)
 
 
+@pytest.mark.xfail(strict=False, reason="listed miss: the hold rule counts time in the band, not its trend, "
+                                         "so a waveform still drifting toward the band's edge passes")
+def test_drift_inside_band_is_refused():
+    # Enters the band after 5 ns, then drifts from the centre to 0.9 band by the end of the record.
+    time = np.linspace(0.0, 100e-9, 10001)
+    value = np.where(time < 5e-9, 0.1 * (1 - time / 5e-9), 0.0) + 0.9e-3 * np.clip((time - 5e-9) / 95e-9, 0, 1)
+    with pytest.raises(SettleError):
+        settling_time(time, value, 0.0, 0.0, 1e-3)
+
+
 def test_band_reached_in_last_sample():
     time, value = exponential(end=200e-9)
     entry = START + TAU * math.log(STEP / BAND)

@@ -4,6 +4,19 @@ domino is a Python library of laygo2 layout primitives for SKY130 that draws mat
 
 The first cell is the capacitor DAC (cdac). Each side holds 128 units of sky130_fd_pr__cap_mim_m3_2 in an 8 x 16 common-centroid block, with groups of 64, 32, 16, 8, 4, 2 and 1 units and one LSB unit, inside one ring of dummies. The top plates of a side are joined on met5, with a grounded met5 shield on the track either side of every strap. Each unit's bottom plate drops through via3 to a met3 track under its column, and the tracks end on met4 buses below the array. The unit is sized in domino.sizing (doc/sizing.md) and the extraction is compared with that budget in doc/cdac.md.
 
+The second cell is the resistor DAC (rdac). It is a string of 32 sky130_fd_pr__res_high_po_1p41 segments, 9.90 um long, between VREFP and VREFN, with one dummy bar at each end. The two halves of the string are interleaved (segments 0, 31, 1, 30 and so on from left to right), so each half's centroid and tap 16 sit at the middle of the row. Every tap reaches both outputs through one-hot switches chosen by tap voltage: nfets on taps 1 to 15, transmission gates on taps 16 to 19 and pfets on taps 20 to 31. A pfet at the top and an nfet at the bottom of the string take its current to zero while it is off. The nfets sit in rows inside p+ rings next to the string, the pfets in rows inside n-well rings beyond them, and a p+ ring to VSS surrounds the cell. The settling figures are compared with the sizing in doc/rdac.md.
+
+| rdac pin | Use |
+|---|---|
+| VREFP, VREFN | ends of the string |
+| EN, EN_B | string on (EN high, EN_B low) |
+| OUTP, OUTN | to the LSB capacitors of the P and N arrays |
+| SP<t>, SN<t> | nfet gate, high connects tap t to OUTP or OUTN |
+| SPB<t>, SNB<t> | pfet gate, low connects tap t to OUTP or OUTN |
+| VDDA, VSS | n-well rings, substrate and p+ rings |
+
+A code k selects tap k on OUTP and tap 32 - k on OUTN. While the string is off, the logic must keep tap 16 selected on both outputs, with the LSB capacitors held at VCM by their own switches. The floating string then rests at VCM, and when it wakes only its faster modes move. Leaving it to float made the first 8-tap move at slow_hot, 125 C take 38.8 ns instead of 27.6 ns, in the same bench on the same extracted layout, because the string had drifted toward VREFP.
+
 ## Use
 
 ```
@@ -27,10 +40,12 @@ The project needs the machine's `signoff` command, with Magic, Netgen, KLayout a
 | Path | Holds |
 |---|---|
 | domino/tech | SKY130 layers, rules, routing grids and via templates for laygo2 |
-| domino/primitives | generators (cap_array) |
+| domino/primitives | generators: cap_array, resistor_string, mos, tgate, guard_ring |
 | domino/sizing | sizing code; writes doc/sizing.md and build/sizing/sizing.json |
 | domino/gds.py | GDS output of laygo2 designs |
+| domino/analysis | settling time from ngspice waveforms |
 | blocks/cdac | group list, layout generator, netlist script and its output cdac.spice, extraction report |
+| blocks/rdac | tap list, layout generator, netlist script and its output rdac.spice, the rdac_settle deck with the script that writes it, its post-processor and report |
 | tests | pytest; tests/faults holds the planted faults |
 | doc | sizing and extraction reports, design review table, CI timing |
 
@@ -42,6 +57,8 @@ The technology reads what the kit states in machine-readable files: layer number
 - Grids with an offset origin: a laygo2 OneDimGrid whose scope starts at 1000 gave index 0 at 0 and index 1 at 1100, so cap_array keeps its met5 grid at the origin and offsets the track indices itself.
 - Off-grid shapes: the met3 tracks sit at offsets from each column centre and the bottom-plate buses on their own pitch, so they are added as laygo2 rectangles rather than routed on a laygo2 grid.
 - The kit's KLayout PCell library does not load here, so every device is drawn by our own generators.
+- Contacts and vias below met3 are laygo2 templates in domino/tech/contacts.py, built from the rule values. The rdac's routing (met1 jogs beside the string, met2 tap risers, met3 output buses, met4 gate risers and straps) is added as laygo2 rectangles at positions computed from the device plans, because its tracks follow the taps of the folded string rather than one pitch.
+- The transmission gates of the rdac are drawn as an nfet in an nfet row and a pfet in a pfet row, joined by the tap riser and the output buses. The stand-alone tgate primitive, which stacks both devices in one cell with its own taps, would break the rows' wells and rings.
 
 ## Results
 
@@ -53,5 +70,13 @@ The figures below come from `make test` on this machine.
 | top-plate parasitic, each side | 136.9 fF extracted, Cp/C 2.99 % (budget 3 %) | `signoff run signoff/sar_core.toml`, then blocks/cdac/report.py |
 | cdac DRC, LVS, extraction | pass | `signoff run signoff/sar_core.toml` |
 | fault grid_spacing_cut | caught by DRC (m5.2) | same run |
+| rdac segment | 9.90 um, 2558 ohm nominal, string current 22.0 uA at tt, 27 C | `python -m domino.sizing` |
+| rdac DRC, LVS, extraction | pass, 72 transistors and 34 resistors, 7017 um2 | `signoff run signoff/sar_core.toml` |
+| rdac_settle, worst 8-tap move | 35.5 ns at slow_hot, -40 C (limit 42 ns) | same run, doc/rdac.md |
+| rdac_settle_mid, worst one-tap move onto taps 15 and 17 | 39.7 ns at slow_hot, -40 C (limit 42 ns) | same run |
+| string current on, off | 16.6 to 28.8 uA, at most 0.83 nA | same run |
+| fault rdac_taps_shorted | caught by LVS | same run |
 
 The extracted wiring from the top plate to each group is within 2.7 % per unit across the groups (doc/cdac.md). At the major carry it leaves a systematic error of -0.08 LSB on each side, about -0.16 LSB differential, which the linearity bench will see on top of mismatch. We tried cutting each bottom plate back to 0.14 um above its capacitor, so that the last row sits clear of the joiner bar. The per-unit spread fell to 1.1 %, but the carry error grew to -0.11 LSB a side and Cp/C rose from 2.99 % to 3.04 % (same signoff run and report), so the plates stay as drawn.
+
+The rdac_settle bench steps at most 100 ps. A first version stepped at most 10 ps and took eight times the CPU time. On an earlier sizing of the switches both versions were run on the same extracted rdac, and the worst figures agreed within 0.3 ns (34.59 ns and 34.59 ns for the 8-tap moves, 30.82 ns and 30.52 ns for the one-tap moves).
