@@ -9,7 +9,7 @@ export PYTHONPATH := $(CURDIR)
 
 CELLS := cdac rdac
 
-.PHONY: all setup lock sizing netlists layouts cdac rdac cdac-report rdac-report test signoff pending bench clean
+.PHONY: all setup lock sizing netlists layouts cdac rdac cdac-report rdac-report rdac-mismatch test signoff pending bench clean
 
 all: setup sizing netlists layouts
 
@@ -60,6 +60,10 @@ rdac-report:
 
 signoff:
 	signoff run signoff/sar_core.toml
+
+# Outside CI: the rdac settling bench with 20 mismatch samples at ss, 1.62 V, -40 C
+rdac-mismatch: all
+	signoff sim signoff/sar_core.toml rdac_settle --corner slow_hot --at temp=-40 --samples 20
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -44,7 +44,7 @@ First review
      - Mid-rail switches stop conducting at ss, 1.62 V, -40 C (290 to 740 kOhm for a small transmission gate), so the tap tree and VCM switches would not settle.
      - serious
      - Mid-rail switches sized at that crossing, one-hot single-device tap switches, a gate-boosted VCM switch where needed, settling rows at three temperatures.
-     - Resistor DAC: the sizing code sizes every tap switch at ss, 1.62 V, -40 C (doc/sizing.md), and the rows rdac_settle (8-tap moves from power-down) and rdac_settle_mid (one-tap moves onto taps 15 and 17) hold 42 ns at -40 C, 27 C and 125 C at every corner. The slow_hot corner at -40 C is that crossing. On the extracted rdac the worst figures are 35.5 ns and 39.7 ns, both there (doc/rdac.md). The second leaves 2.3 ns, so the mid taps are the rdac's narrowest margin. Open: the DAC switch bench and make crossings.
+     - Resistor DAC: the sizing code sizes every tap switch at ss, 1.62 V, -40 C (doc/sizing.md), and the rows rdac_settle (8-tap moves from power-down) and rdac_settle_mid (one-tap moves onto taps 15 and 17) hold 42 ns at -40 C, 27 C and 125 C at every corner. The slow_hot corner at -40 C is that crossing. On the extracted rdac the worst figures are 35.5 ns and 39.7 ns, both there (doc/rdac.md). The finding is not closed for the rdac: RD1 to RD3 below show that the window is shorter than 42 ns, that a four-tap move already misses 42 ns, and that mismatch breaks the mid taps at this crossing. Open: those, the DAC switch bench and make crossings.
    * - R7
      - CI was budgeted by CPU over 8 cores, but the faults check runs last, and binary tap trees would hold 248 transistors.
      - serious
@@ -110,3 +110,55 @@ These cases were found by reading the plan. None of the parts they concern is bu
      - serious
      - The clean and ripple FFTs run with the same fixed 3-sigma mismatch in the comparator's input pair and latch, and bin 64 counts as noise in SNDR.
      - open: fft bench and its tests (a record with a tone in bin 64 must lower SNDR), under the locked ripple_sndr_drop row.
+
+Review of the resistor DAC as built
+-----------------------------------
+
+One fresh reviewer read the plan, the earlier reviews and the rdac as built (sizing, bench, layout, last sign-off logs), and ran ngspice decks of its own on the extracted netlist at slow_hot, -40 C. RD3 also holds our own mismatch study (``make rdac-mismatch``, 20 samples of the kit's mismatch at slow_hot, -40 C, on the extracted rdac). None of the serious findings is fixed in this landing. Each stays open with its failing case, and the narrowest figures are printed in every CI run (doc/rdac.md and the open items).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 26 25
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RD1
+     - The rows give a tap move two cycles less the comparator's 8 ns (42 ns), as the work order set them. The register captures the decision on the falling edge (13.75 ns after the rising edge with the clock high for 55 %) and the controls leave up to 2 ns later, so a move has 34.25 ns until the compare two rising edges on. At slow_hot, -40 C the extracted rdac takes 35.5 ns for the worst 8-tap move and 39.7 ns for the one-tap move onto tap 15.
+     - serious
+     - Open. Plain nfet_01v8 and pfet_01v8 switches near VCM cannot reach 34.25 ns at this crossing with this load (RD3). The plan's remedy for mid-rail switches is a gate-boosted switch from the same primitives, or the tap controls must leave earlier than the falling edge. The rows stay at 42 ns until one of these is built, and then become 34.25 ns.
+     - open: a row at 34.25 ns with the boosted switches or the new control timing.
+   * - RD2
+     - The bench measures the 8-tap moves, and the later moves each from a tap it has held for 100 ns. In the converter each move starts from wherever the one before got to after 50 ns. The bench's four-tap move onto tap 20 (from 24) takes 42.2 ns at slow_hot, -40 C (figure rdac_settle.settle_four_ns, no row). The reviewer's sequence deck (wake, then a move every 50 ns, 16 to 24 to 20 to 18 to 17) gave 42.5 ns onto 20, 46.1 ns onto 18 and 43.3 ns onto 17.
+     - serious
+     - Open. A sequence bench that runs the SAR's own paths on both outputs and reads each output's error at its compare instant, without settling between moves.
+     - settle_four_ns is printed in every run (doc/rdac.md). The sequence bench is open.
+   * - RD3
+     - Near VCM at ss, 1.62 V, -40 C the switches are close to threshold, and their resistance follows the threshold voltage exponentially (the kit's 3.356 mV um / sqrt(W L) gives 10.7 mV for the 0.65 x 0.15 um nfet). With mismatch, in 8 of 20 samples the one-tap move onto tap 15 took over 42 ns. In three of those the output had not reached tap 14 after 100 ns, and in two it had not settled on tap 15 by the end of the record. The 8-tap moves stayed at 34.3 to 38.9 ns. The reviewer's sequence deck over 20 seeds had a move past 42 ns in 19 samples.
+     - serious
+     - Open. Three attempts are recorded, none enough. (1) The sizing as landed: the failures above. (2) Transmission gates on taps 14 and 15 as well: the one-tap moves held at 27 to 39 ns over 20 samples, but the larger output load pushed an 8-tap move to 43.4 ns. (3) The sizing rerun with the extracted output wiring (87 fF) and its hand target at 0.8 of 42 ns, the tightest it can meet (0.75 has no solution): 41.1 ns and 35.8 ns at the corners, and under mismatch 8-tap moves up to 42.9 ns and one-tap moves up to 81 ns. The switches near VCM need a margin for threshold mismatch in the sizing (a 4 sigma allowance on the gate drive) and, by the analysis of RD1, a boosted gate.
+     - ``make rdac-mismatch``; a row with samples at this crossing once the switches are changed.
+   * - RD4
+     - Bit 0 is compared at the rising edge of the next conversion's cycle 0. A string switched off 25 ns after the last move left P on tap 31 194 mV and N on tap 1 427 mV from their taps at that compare (tt, 27 C), about 5.5 LSB.
+     - serious
+     - The rule is written in the README: EN stays high and the last taps stay selected until the bit-0 decision is captured on the falling edge of the next cycle 0, and only then do tap 16 and the LSB capacitors' VCM switches return.
+     - open: the logic's RTL bench and a bench phase that turns the string off at that edge.
+   * - RD5
+     - The bench loads each output with 20 fF for the bottom-plate wiring. In the extracted cdac the LSB bottom-plate net carries about 29.3 fF, most of it to neighbouring bottom plates, before the route to the rdac and the LSB switch drains are added. The rdac's own outputs add 67 fF that the sizing left out (doc/rdac.md).
+     - moderate
+     - Take the load from the extracted nets once sar_analog joins the cells, and size with it.
+     - open: the rdac bench on sar_analog.
+   * - RD6
+     - The rdac is 7017 um2 and the cdac 17095 um2, against 6000 um2 that the plan's area table gives the rdac, DAC switches, sampler and comparator together and 15000 um2 for the cdac.
+     - moderate
+     - Put the measured cell boxes into the area budget when sar_analog is planned. The core_area row holds the total.
+     - open: sar_core.area_um2.
+   * - RD7
+     - The settling measurement's hold rule counts time inside the band, not its trend, so a waveform still drifting toward the band's edge at the end of the record passes.
+     - minor
+     - A trend check over the hold window.
+     - listed miss: tests/test_settle.py::test_drift_inside_band_is_refused (expected to fail).
+
+Lesser remarks taken in: the sizing chose transmission gates on taps 16 to 19, where the plan expected 14 to 18, and the README says so; the bench switches both gates of a transmission gate and the old and new selects on the same 0.1 ns edges, so the logic's skew and any select overlap are not exercised; the LSB capacitor's VCM switch must open before the first tap select (break before make), which the README now states.

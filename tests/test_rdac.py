@@ -150,11 +150,11 @@ def test_post_measures_an_exponential(tmp_path):
     outputs, taps, times = exponential_record(2.0)
     write_record(tmp_path, outputs, taps, times)
     figures = settle_post.measure(tmp_path, 1.8)
-    # An 8-tap step into a band of a quarter tap: tau ln(32); a one-tap step: tau ln(4).
+    # A step of n taps into a band of a quarter tap takes tau ln(4 n).
     for value in figures["settle_ns"].values():
         assert value == pytest.approx(2.0 * np.log(32), rel=0.01)
-    for value in figures["settle_mid_ns"].values():
-        assert value == pytest.approx(2.0 * np.log(4), rel=0.01)
+    assert figures["settle_mid_ns"] == pytest.approx({"p15": 2.0 * np.log(4), "n17": 2.0 * np.log(4)}, rel=0.01)
+    assert figures["settle_four_ns"] == pytest.approx({"p20": 2.0 * np.log(16), "n12": 2.0 * np.log(16)}, rel=0.01)
 
 
 def test_post_refuses_a_move_from_a_tap_never_reached(tmp_path):
@@ -184,14 +184,15 @@ report = load("report")
 def test_report_picks_the_worst_run_in_either_order():
     rdac = {"c_load_ff": {"total": 100.0, "wiring": 20.0},
             "settle_ns": {corner: {temp: 10.0 for temp in report.TEMPERATURES} for corner in report.CORNERS}}
-    slow = {"settle_ns": 30.0, "settle_mid_ns": 5.0}
-    fast = {"settle_ns": 20.0, "settle_mid_ns": 9.0}
+    slow = {"settle_ns": 30.0, "settle_mid_ns": 5.0, "settle_four_ns": 7.0}
+    fast = {"settle_ns": 20.0, "settle_mid_ns": 9.0, "settle_four_ns": 3.0}
     wiring = {"OUTP": 50.0, "OUTN": 40.0}
     for first, second in ((slow, fast), (fast, slow)):
         runs = {("tt", "27"): first, ("slow_hot", "-40"): second}
         text = report.render(rdac, runs, wiring)
         assert "worst 8-tap move takes 30.0 ns" in text
         assert "worst one-tap move 9.0 ns" in text
+        assert "Their worst, 7.0 ns" in text
         assert "100.0 fF to 150.0 fF" in text
 
 
@@ -203,8 +204,8 @@ def test_report_refuses_missing_and_garbled_runs(tmp_path):
     with pytest.raises(report.ReportError, match="unparsed"):
         report.read_post(garbled)
     short = tmp_path / "short.log"
-    short.write_text("settle_ns = 12.0\n")
-    with pytest.raises(report.ReportError, match="settle_mid_ns"):
+    short.write_text("settle_ns = 12.0\nsettle_mid_ns = 3.0\n")
+    with pytest.raises(report.ReportError, match="settle_four_ns"):
         report.read_post(short)
 
 

@@ -7,8 +7,9 @@ sys.path.insert(0, str(Path(__file__).parent))
 from taps import SEGMENTS, ports, select_pins, tap_kinds  # noqa: E402
 
 # Each phase wakes the string from power-down. The first two move the outputs from VCM by
-# MOVE taps, each way; the third moves them by one tap onto the transmission-gate taps next
-# to VCM, from the taps the SAR passes on its way there. While the string is off, the bench's
+# MOVE taps, each way. The last two settle the outputs on a tap the SAR passes and then make
+# the move that follows it: one tap onto the taps next to VCM, and four taps back toward VCM
+# onto the single-device taps nearest the transmission gates. While the string is off, the bench's
 # own switch holds both outputs at VCM and tap MIDDLE stays selected, so the floating string
 # rests at VCM as it will in the converter.
 MOVE = 8
@@ -21,8 +22,10 @@ PHASES = [
      "after": {"P": MIDDLE + MOVE, "N": MIDDLE - MOVE}, "figure": "settle_ns"},
     {"wake": 265.0, "start": 365.0, "end": 465.0, "before": {"P": MIDDLE - 2, "N": MIDDLE + 2},
      "after": {"P": MIDDLE - 1, "N": MIDDLE + 1}, "figure": "settle_mid_ns"},
+    {"wake": 475.0, "start": 575.0, "end": 675.0, "before": {"P": MIDDLE + MOVE, "N": MIDDLE - MOVE},
+     "after": {"P": MIDDLE + MOVE // 2, "N": MIDDLE - MOVE // 2}, "figure": "settle_four_ns"},
 ]
-STOP_NS = 470.0
+STOP_NS = 680.0
 
 
 def pwl(intervals, high="{vdd}", low="0"):

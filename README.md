@@ -15,7 +15,13 @@ The second cell is the resistor DAC (rdac). It is a string of 32 sky130_fd_pr__r
 | SPB<t>, SNB<t> | pfet gate, low connects tap t to OUTP or OUTN |
 | VDDA, VSS | n-well rings, substrate and p+ rings |
 
-A code k selects tap k on OUTP and tap 32 - k on OUTN. While the string is off, the logic must keep tap 16 selected on both outputs, with the LSB capacitors held at VCM by their own switches. The floating string then rests at VCM, and when it wakes only its faster modes move. Leaving it to float made the first 8-tap move at slow_hot, 125 C take 38.8 ns instead of 27.6 ns, in the same bench on the same extracted layout, because the string had drifted toward VREFP.
+A code k selects tap k on OUTP and tap 32 - k on OUTN. The logic must keep to these rules:
+
+- EN rises at the start of cycle 12. EN stays high and the last taps stay selected until the bit-0 decision is captured on the falling edge of the next conversion's cycle 0, since bit 0 is compared at that cycle's rising edge.
+- The LSB capacitor's own VCM switch opens before the first tap select of cycle 12 (break before make), and closes again when the string is switched off.
+- While the string is off, tap 16 stays selected on both outputs, with the LSB capacitors held at VCM by their own switches.
+
+The sizing chose transmission gates on taps 16 to 19, where the plan expected 14 to 18, because the hand model found that set the smallest that settles. The floating string then rests at VCM, and when it wakes only its faster modes move. Leaving it to float made the first 8-tap move at slow_hot, 125 C take 38.8 ns instead of 27.6 ns, in the same bench on the same extracted layout, because the string had drifted toward VREFP.
 
 ## Use
 
@@ -74,9 +80,12 @@ The figures below come from `make test` on this machine.
 | rdac DRC, LVS, extraction | pass, 72 transistors and 34 resistors, 7017 um2 | `signoff run signoff/sar_core.toml` |
 | rdac_settle, worst 8-tap move | 35.5 ns at slow_hot, -40 C (limit 42 ns) | same run, doc/rdac.md |
 | rdac_settle_mid, worst one-tap move onto taps 15 and 17 | 39.7 ns at slow_hot, -40 C (limit 42 ns) | same run |
+| four-tap move onto taps 20 and 12 (no row) | 42.2 ns at slow_hot, -40 C, over two cycles less 8 ns | same run |
 | string current on, off | 16.6 to 28.8 uA, at most 0.83 nA | same run |
 | fault rdac_taps_shorted | caught by LVS | same run |
 
 The extracted wiring from the top plate to each group is within 2.7 % per unit across the groups (doc/cdac.md). At the major carry it leaves a systematic error of -0.08 LSB on each side, about -0.16 LSB differential, which the linearity bench will see on top of mismatch. We tried cutting each bottom plate back to 0.14 um above its capacitor, so that the last row sits clear of the joiner bar. The per-unit spread fell to 1.1 %, but the carry error grew to -0.11 LSB a side and Cp/C rose from 2.99 % to 3.04 % (same signoff run and report), so the plates stay as drawn.
 
 The rdac_settle bench steps at most 100 ps. A first version stepped at most 10 ps and took eight times the CPU time. On an earlier sizing of the switches both versions were run on the same extracted rdac, and the worst figures agreed within 0.3 ns (34.59 ns and 34.59 ns for the 8-tap moves, 30.82 ns and 30.52 ns for the one-tap moves).
+
+The rdac meets its rows at every corner and temperature, but it is not yet fit for the converter at ss, 1.62 V, -40 C. The window that the control timing leaves a tap move is 34.25 ns rather than the rows' 42 ns, a four-tap move already takes 42.2 ns there, and with the kit's mismatch the one-tap move onto tap 15 missed 42 ns in 8 of 20 samples (`make rdac-mismatch`, outside CI). These are findings RD1 to RD3 in doc/design_review.rst, open until the switches near VCM are gate-boosted or the tap controls leave earlier.

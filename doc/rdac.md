@@ -2,20 +2,20 @@
 
 # RDAC settling
 
-The rdac_settle bench wakes the extracted string from power-down and moves the P output from tap 16 to tap 8 and the N output to tap 24, then the other way round. A third phase moves the outputs by one tap onto taps 15 and 17 from taps 14 and 18. Each output drives the LSB unit in series with the rest of its array and 20 fF of bottom-plate wiring, as sized. While the string is off, both outputs are held at VCM and tap 16 stays selected, so the string rests at VCM. Settling is to VT/128 (1/4 LSB) around the tap's own voltage.
+The rdac_settle bench wakes the extracted string from power-down and moves the P output from tap 16 to tap 8 and the N output to tap 24, then the other way round. A third phase moves the outputs by one tap onto taps 15 and 17 from taps 14 and 18, and a fourth by four taps onto taps 20 and 12 from taps 24 and 8, each after 100 ns on the first tap. Each output drives the LSB unit in series with the rest of its array and 20 fF of bottom-plate wiring, as sized. While the string is off, both outputs are held at VCM and tap 16 stays selected, so the string rests at VCM. Settling is to VT/128 (1/4 LSB) around the tap's own voltage.
 
 The hand figure is the sizing model's worst 8-tap move with its 122.8 fF load. The extracted layout adds 67.0 fF on OUTP and 68.1 fF on OUTN (wiring and coupling), which the sizing left out. Scaling the hand figure by the load (122.8 fF to 190.9 fF) gives the second hand column.
 
-| Corner | Temperature (C) | Hand (ns) | Hand, extracted load (ns) | Bench, 8 taps (ns) | Bench over hand | Bench, one tap onto 15 and 17 (ns) |
-|---|---|---|---|---|---|---|
-| tt | -40 | 15.2 | 23.6 | 22.9 | 1.51 | 4.2 |
-| tt | 27 | 15.4 | 24.0 | 22.0 | 1.42 | 3.4 |
-| tt | 125 | 16.2 | 25.2 | 22.2 | 1.37 | 3.2 |
-| slow_hot | -40 | 20.9 | 32.5 | 35.5 | 1.70 | 39.7 |
-| slow_hot | 27 | 20.1 | 31.3 | 29.0 | 1.44 | 15.5 |
-| slow_hot | 125 | 20.7 | 32.2 | 27.3 | 1.32 | 8.5 |
-| fast_cold | -40 | 11.4 | 17.7 | 17.2 | 1.51 | 1.6 |
-| fast_cold | 27 | 11.7 | 18.2 | 17.2 | 1.47 | 1.6 |
-| fast_cold | 125 | 12.4 | 19.3 | 17.8 | 1.43 | 1.8 |
+| Corner | Temperature (C) | Hand (ns) | Hand, extracted load (ns) | Bench, 8 taps (ns) | Bench over hand | Bench, one tap onto 15 and 17 (ns) | Bench, four taps onto 20 and 12 (ns) |
+|---|---|---|---|---|---|---|---|
+| tt | -40 | 15.2 | 23.6 | 22.9 | 1.51 | 4.2 | 11.8 |
+| tt | 27 | 15.4 | 24.0 | 22.0 | 1.42 | 3.4 | 10.2 |
+| tt | 125 | 16.2 | 25.2 | 22.2 | 1.37 | 3.2 | 9.8 |
+| slow_hot | -40 | 20.9 | 32.5 | 35.5 | 1.70 | 39.7 | 42.2 |
+| slow_hot | 27 | 20.1 | 31.3 | 29.0 | 1.44 | 15.5 | 16.5 |
+| slow_hot | 125 | 20.7 | 32.2 | 27.3 | 1.32 | 8.5 | 13.2 |
+| fast_cold | -40 | 11.4 | 17.7 | 17.2 | 1.51 | 1.6 | 7.6 |
+| fast_cold | 27 | 11.7 | 18.2 | 17.2 | 1.47 | 1.6 | 7.4 |
+| fast_cold | 125 | 12.4 | 19.3 | 17.8 | 1.43 | 1.8 | 7.6 |
 
-The worst 8-tap move takes 35.5 ns at slow_hot, -40 C, and the worst one-tap move 39.7 ns at slow_hot, -40 C, against 42 ns.
+The worst 8-tap move takes 35.5 ns at slow_hot, -40 C, and the worst one-tap move 39.7 ns at slow_hot, -40 C, against the 42 ns of the rdac_settle and rdac_settle_mid rows. The four-tap moves have no row. Their worst, 42.2 ns at slow_hot, -40 C, is measured against the same two cycles less 8 ns and is listed in doc/design_review.rst with the other open findings of the rdac.
