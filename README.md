@@ -21,7 +21,7 @@ A code k selects tap k on OUTP and tap 32 - k on OUTN. The logic must keep to th
 - The LSB capacitor's own VCM switch opens before the first tap select of cycle 12 (break before make), and closes again when the string is switched off.
 - While the string is off, tap 16 stays selected on both outputs, with the LSB capacitors held at VCM by their own switches.
 
-The sizing chose transmission gates on taps 16 to 19, where the plan expected 14 to 18, because the hand model found that set the smallest that settles. The floating string then rests at VCM, and when it wakes only its faster modes move. Leaving it to float made the first 8-tap move at slow_hot, 125 C take 38.8 ns instead of 27.6 ns, in the same bench on the same extracted layout, because the string had drifted toward VREFP.
+The sizing chose transmission gates on taps 16 to 19, where the architecture note (SAR core and primitive library, section Sizing) expected 14 to 18, because the hand model found that set the smallest that settles. The floating string then rests at VCM, and when it wakes only its faster modes move. Leaving it to float made the first 8-tap move at slow_hot, 125 C take 38.8 ns instead of 27.6 ns, in the same bench on the same extracted layout, because the string had drifted toward VREFP.
 
 ## Use
 
@@ -55,7 +55,7 @@ The project needs the machine's `signoff` command, with Magic, Netgen, KLayout a
 | tests | pytest; tests/faults holds the planted faults |
 | doc | sizing and extraction reports, design review table, CI timing |
 
-The technology reads what the kit states in machine-readable files: layer numbers from libs.tech/klayout/tech/sky130A.lyp, rule values from the KLayout deck sky130A_mr.drc, and from Magic's sky130A.tech where Magic states the same rule more strictly (cap2m.11 is 1.34 um from capm2 to unrelated metal4 there, against 0.5 um in the KLayout deck). Two values that the KLayout deck checks only through derived shapes are listed in domino/tech with their rule names (via3.5 and cap2m.8). Every routing track pitch is checked against the wire width plus the layer's minimum spacing.
+The technology reads what the kit states in machine-readable files: layer numbers from libs.tech/klayout/tech/sky130A.lyp, rule values from the KLayout deck sky130A_mr.drc, and from Magic's sky130A.tech where Magic states the same rule more strictly (cap2m.11 is 1.34 um from capm2 to unrelated metal4 there, against 0.5 um in the KLayout deck). Values that the KLayout deck checks only through derived shapes, or that Magic states in forms the parser does not read (contacts, device layers and the poly resistor), are listed in domino/tech with their rule names. Every routing track pitch is checked against the wire width plus the layer's minimum spacing.
 
 ## Where laygo2 falls short
 

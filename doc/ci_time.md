@@ -5,9 +5,8 @@ We record the seconds of each signoff check from build/signoff/sar_core/report.j
 | Landing | Cells | Cores | lock | drc | lvs | pex | spec | faults | CI wall |
 |---|---|---|---|---|---|---|---|---|---|
 | cdac foundation | cdac | 8 | 0.1 s | 3.5 s | 0.7 s | 0.7 s | 0.0 s (no bench yet) | 6.2 s (grid_spacing_cut) | 33 s |
-| resistor DAC | cdac, rdac | 2 (`taskset -c 0,1`) | 0.2 s | 6.4 s | 2.7 s | 2.5 s | 101.7 s (rdac_settle) | 15.2 s (grid_spacing_cut, rdac_taps_shorted) | 3 min 35 s |
-| resistor DAC | cdac, rdac | 8 | 0.2 s | 6.3 s | 2.5 s | 2.5 s | 30.1 s (rdac_settle) | 12.8 s | 1 min 26 s (`make test` in the working tree, venv already built) |
+| resistor DAC | cdac, rdac | 2 (`taskset -c 0,1`) | 0.1 s | 6.0 s | 2.2 s | 2.0 s | 81.4 s (rdac_settle) | 11.6 s (grid_spacing_cut, rdac_taps_shorted) | 2 min 45 s |
 
 The CI wall time includes creating the venv and installing the Python packages. The faults check rebuilds the cell a fault touches in a copy of the project and runs DRC, LVS and extraction on it again.
 
-The rdac checks add about 4.5 s to drc, 2 s to lvs and 2 s to pex. rdac_settle runs 9 times (three corners at -40 C, 27 C and 125 C), each a 470 ns transient of the extracted rdac with its load, about 13 CPU-seconds a run. `make sizing` now also runs ngspice for the switch tables, about 13 s of wall time, and pytest takes 35 s on 2 cores.
+The rdac checks add about 4.5 s to drc, 2 s to lvs and 2 s to pex. rdac_settle runs 9 times (three corners at -40 C, 27 C and 125 C), each a 680 ns transient of the extracted rdac with its load, about 18 CPU-seconds a run. `make rdac-mismatch` (20 samples at slow_hot, -40 C) runs outside CI and took 53 s on 8 cores with the 470 ns bench. `make sizing` now also runs ngspice for the switch tables, about 13 s of wall time, and pytest takes 22 to 35 s on 2 cores.

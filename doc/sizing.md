@@ -199,7 +199,7 @@ The rdac_settle bench measures the 8-tap moves from power-down at every corner a
 
 ## Mismatch
 
-The body's mismatch in the model is sw_mm_sky130_fd_pr__res_high_po / sqrt(W L), the 2.06 % / sqrt(W L) of the plan. The head has its own term, sw_mm_sky130_fd_pr__res_generic_po_head / sqrt(W), which is of the same size at this length, so both are counted. A tap step is one segment over the mean of all 32. A code step moves each side by one tap on two different segments, each worth half an LSB, so the DNL it adds has sigma_step / sqrt(2).
+The body's mismatch in the model is sw_mm_sky130_fd_pr__res_high_po / sqrt(W L), the 2.06 % / sqrt(W L) that the architecture note quotes. The head has its own term, sw_mm_sky130_fd_pr__res_generic_po_head / sqrt(W), which is of the same size at this length, so both are counted. A tap step is one segment over the mean of all 32. A code step moves each side by one tap on two different segments, each worth half an LSB, so the DNL it adds has sigma_step / sqrt(2).
 
 | Quantity | Value |
 |---|---|
