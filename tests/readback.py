@@ -73,9 +73,15 @@ def _open(path, top):
         layout.read(str(path))
     except RuntimeError as error:
         raise ReadbackError(f"cannot read {path}: {error}") from None
-    cell = layout.cell(top)
-    if cell is None:
-        raise ReadbackError(f"{path} has no cell {top}")
+    if top is None:
+        tops = list(layout.each_top_cell())
+        if len(tops) != 1:
+            raise ReadbackError(f"{path} has {len(tops)} top cells; name one")
+        cell = layout.cell(tops[0])
+    else:
+        cell = layout.cell(top)
+        if cell is None:
+            raise ReadbackError(f"{path} has no cell {top}")
     cell.flatten(True)
     return layout, cell
 

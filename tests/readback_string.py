@@ -3,6 +3,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from readback import ReadbackError, _open
+
 LAYERS = {
     "poly": (66, 20),
     "marker": (66, 13),
@@ -16,10 +18,6 @@ LAYERS = {
 LABELS = {"met1": (68, 5), "met2": (69, 5)}
 STACK = ("heads", "licon", "li1", "mcon", "met1", "via", "met2")
 PROBE = 100  # nm from the marker's end into the head
-
-
-class ReadbackError(Exception):
-    pass
 
 
 @dataclass(frozen=True)
@@ -110,28 +108,6 @@ def walk(heads, start):
         net = top if bottom == net else bottom
         visited.append(index)
         nets.append(net)
-
-
-def _open(path, top):
-    path = Path(path)
-    if not path.is_file():
-        raise ReadbackError(f"no GDS at {path}")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise ReadbackError(f"cannot read {path}: {error}") from None
-    if top is None:
-        tops = list(layout.each_top_cell())
-        if len(tops) != 1:
-            raise ReadbackError(f"{path} has {len(tops)} top cells; name one")
-        cell = layout.cell(tops[0])
-    else:
-        cell = layout.cell(top)
-        if cell is None:
-            raise ReadbackError(f"{path} has no cell {top}")
-    cell.flatten(True)
-    return layout, cell
 
 
 def _region(layout, cell, index):

@@ -1,4 +1,3 @@
-import os
 from pathlib import Path
 
 import numpy as np
@@ -6,6 +5,7 @@ import pytest
 
 from domino.sizing.kit import KitError, kit_root, read_kit, read_magic_cap, read_param
 from domino.sizing.unitcap import ArrayGeometry, SizingError, dnl_sigma, mismatch_ok, parasitic_ok, size_unit, unit_sigma
+from kitfiles import edited_copy, kit_file
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -18,18 +18,6 @@ def kit():
 @pytest.fixture(scope="module")
 def sizing(kit):
     return size_unit(kit)
-
-
-def kit_file(*parts):
-    return Path(os.environ["PDK_ROOT"], "sky130A", "libs.tech", *parts)
-
-
-def edited_copy(tmp_path, source, old, new):
-    text = source.read_text()
-    assert old in text
-    copy = tmp_path / source.name
-    copy.write_text(text.replace(old, new))
-    return copy
 
 
 # MISMATCH

@@ -1,5 +1,4 @@
 import math
-import os
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +8,7 @@ from domino.sizing import rdac
 from domino.sizing.kit import KitError, check_resistor_model, check_segment_device, read_param, read_resistor
 from domino.sizing.rdac import Condition, Table
 from domino.sizing.unitcap import SizingError
+from kitfiles import edited_copy, kit_file
 
 CASES = Path(__file__).resolve().parent / "cases" / "sizing"
 TAPS = rdac.SEGMENTS + 1
@@ -17,18 +17,6 @@ TAPS = rdac.SEGMENTS + 1
 @pytest.fixture(scope="module")
 def model():
     return read_resistor()
-
-
-def kit_file(*parts):
-    return Path(os.environ["PDK_ROOT"], "sky130A", "libs.tech", *parts)
-
-
-def edited_copy(tmp_path, source, old, new):
-    text = source.read_text()
-    assert old in text
-    copy = tmp_path / source.name
-    copy.write_text(text.replace(old, new, 1))
-    return copy
 
 
 # RESISTOR MODEL
@@ -44,28 +32,28 @@ def test_segment_against_hand_value(model):
 def test_changed_body_form_raises(tmp_path):
     source = kit_file("combined", "continuous", "models_resistors.spice")
     with pytest.raises(KitError, match="no longer has the form"):
-        check_resistor_model(edited_copy(tmp_path, source, "+ leff = {l+0.247}", "+ leff = {l+0.247+2*sw_polycd}"))
+        check_resistor_model(edited_copy(tmp_path, source, "+ leff = {l+0.247}", "+ leff = {l+0.247+2*sw_polycd}", count=1))
     with pytest.raises(KitError, match="no longer has the form"):
-        check_resistor_model(edited_copy(tmp_path, source, "tnom = 30\n\n*   Voltage", "tnom = 30 tc3 = 1e-9\n\n*   Voltage"))
+        check_resistor_model(edited_copy(tmp_path, source, "tnom = 30\n\n*   Voltage", "tnom = 30 tc3 = 1e-9\n\n*   Voltage", count=1))
 
 
 def test_added_element_raises(tmp_path):
     source = kit_file("combined", "continuous", "models_resistors.spice")
     old = "rbody rb r1 rbody_model w = {weff} l = {leff}"
     with pytest.raises(KitError, match="holds"):
-        check_resistor_model(edited_copy(tmp_path, source, old, old + "\nrcontact r1 b 10"))
+        check_resistor_model(edited_copy(tmp_path, source, old, old + "\nrcontact r1 b 10", count=1))
 
 
 def test_changed_segment_wrapper_raises(tmp_path):
     source = kit_file("combined", "rescap", "sky130_fd_pr__model__res.model.spice")
-    assert check_segment_device(edited_copy(tmp_path, source, "l=l w=1.41 mult=mult", "l=l w=1.42 mult=mult")) == 1.42
+    assert check_segment_device(edited_copy(tmp_path, source, "l=l w=1.41 mult=mult", "l=l w=1.42 mult=mult", count=1)) == 1.42
     with pytest.raises(KitError, match="no longer has the form"):
-        check_segment_device(edited_copy(tmp_path, source, "l=l w=1.41 mult=mult", "l={l+0.1} w=1.41 mult=mult"))
+        check_segment_device(edited_copy(tmp_path, source, "l=l w=1.41 mult=mult", "l={l+0.1} w=1.41 mult=mult", count=1))
 
 
 def test_missing_temperature_coefficient(tmp_path):
     source = kit_file("combined", "continuous", "models_resistors.spice")
-    copy = edited_copy(tmp_path, source, ".param   tc2sky130_fd_pr__res_generic_pobody= 0.122e-5", "")
+    copy = edited_copy(tmp_path, source, ".param   tc2sky130_fd_pr__res_generic_pobody= 0.122e-5", "", count=1)
     with pytest.raises(KitError, match="does not define tc2sky130_fd_pr__res_generic_pobody"):
         read_param(copy, "tc2sky130_fd_pr__res_generic_pobody")
 
