@@ -7,9 +7,9 @@ SIZING := $(BUILD)/sizing/sizing.json
 # The working tree comes before the installed package, so a patched copy builds from its own sources.
 export PYTHONPATH := $(CURDIR)
 
-CELLS := cdac rdac
+CELLS := cdac rdac sar_analog
 
-.PHONY: all setup lock sizing netlists layouts cdac rdac cdac-report rdac-report rdac-mismatch test signoff pending bench clean
+.PHONY: all setup lock sizing netlists layouts cdac-netlist rdac-netlist sar_analog-netlist cdac rdac sar_analog cdac-report rdac-report sar_analog-report rdac-mismatch long crossings test signoff pending bench clean
 
 all: setup sizing netlists layouts
 
@@ -29,12 +29,20 @@ lock:
 sizing: setup
 	$(PY) -m domino.sizing --json $(SIZING) --report doc/sizing.md
 
-netlists: sizing
-	$(PY) blocks/cdac/netlist.py --sizing $(SIZING) --out blocks/cdac/cdac.spice
-	$(PY) blocks/rdac/netlist.py --sizing $(SIZING) --out blocks/rdac/rdac.spice
+netlists: sizing cdac-netlist rdac-netlist sar_analog-netlist
 	$(PY) blocks/rdac/bench.py --sizing $(SIZING) --out blocks/rdac/settle.sp
 
-layouts: sizing cdac rdac
+# One schematic from the sizing already made; planted faults rebuild through these.
+cdac-netlist:
+	$(PY) blocks/cdac/netlist.py --sizing $(SIZING) --out blocks/cdac/cdac.spice
+
+rdac-netlist:
+	$(PY) blocks/rdac/netlist.py --sizing $(SIZING) --out blocks/rdac/rdac.spice
+
+sar_analog-netlist:
+	$(PY) blocks/sar_analog/netlist.py --sizing $(SIZING) --out blocks/sar_analog/sar_analog.spice
+
+layouts: sizing cdac rdac sar_analog
 
 # One cell from the sizing already made; planted faults rebuild through these.
 cdac:
@@ -43,12 +51,18 @@ cdac:
 rdac:
 	$(PY) blocks/rdac/generate.py --sizing $(SIZING) --gds $(BUILD)/gds/rdac.gds
 
+# The cdac and rdac layouts are placed as they are, so make those first.
+sar_analog:
+	$(PY) blocks/sar_analog/generate.py --sizing $(SIZING) --cdac $(BUILD)/gds/cdac.gds \
+		--rdac $(BUILD)/gds/rdac.gds --gds $(BUILD)/gds/sar_analog.gds
+
 # CHECKS
 test: all
 	$(PY) -m pytest -q
 	$(MAKE) --no-print-directory signoff
 	$(PY) blocks/cdac/report.py --out $(BUILD)/cdac.md > /dev/null
 	$(PY) blocks/rdac/report.py --out $(BUILD)/rdac.md
+	$(PY) blocks/sar_analog/report.py --out $(BUILD)/sar_analog.md
 	$(MAKE) --no-print-directory pending
 
 # The reports after a sign-off run, committed as doc/cdac.md and doc/rdac.md
@@ -58,12 +72,26 @@ cdac-report:
 rdac-report:
 	$(PY) blocks/rdac/report.py --out doc/rdac.md
 
+# After `make long` and `make crossings`, so that their runs are in the report
+sar_analog-report:
+	$(PY) blocks/sar_analog/report.py --long $(BUILD)/signoff/sar_core.sim.linearity \
+		--crossings $(BUILD)/signoff/crossings.sim.linearity --out doc/sar_analog.md
+
 signoff:
 	signoff run signoff/sar_core.toml
 
 # Outside CI: the rdac settling bench with 20 mismatch samples at ss, 1.62 V, -40 C
 rdac-mismatch: all
 	signoff sim signoff/sar_core.toml rdac_settle --corner slow_hot --at temp=-40 --samples 20
+
+# Outside CI: the linearity bench with 200 mismatch samples at tt, after a build of every cell
+long: all
+	mkdir -p $(BUILD)/long
+	signoff sim signoff/sar_core.toml linearity --samples 200 | tee $(BUILD)/long/linearity.txt
+
+# Outside CI: the shortest bench of each block at the corners that the specification's three leave out
+crossings: all
+	signoff sim signoff/crossings.toml linearity
 
 pending:
 	@echo "Open items (signoff/pending):"

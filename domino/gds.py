@@ -7,7 +7,7 @@ import klayout.db as kdb
 import laygo2.object as lo
 import laygo2.util.transform as tf
 
-from domino.tech import gds_layer
+from domino.tech import gds_layer, layer_map
 
 DBU_UM = 0.001
 
@@ -98,4 +98,65 @@ def write(design, path, cellname=None):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     writer.layout.write(str(path))
+    return path
+
+
+# HIERARCHY
+# laygo2 0.6.9 writes only its own designs, so cells drawn elsewhere are merged in with klayout.db.
+
+def _names():
+    return {number: key for key, number in layer_map().items()}
+
+
+def read_pins(path):
+    """Pin boxes of a GDS file's top cell by net: (layer name, [[x0, y0], [x1, y1]]) in nm."""
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    names = _names()
+    boxes, texts = {}, []
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        name, purpose = names.get((info.layer, info.datatype), (None, None))
+        for shape in top.shapes(index).each():
+            if purpose == "pin" and shape.is_box():
+                boxes.setdefault(name, []).append(shape.box)
+            elif purpose == "label" and shape.is_text():
+                texts.append((name, shape.text))
+    pins = {}
+    for name, text in texts:
+        point = kdb.Point(text.x, text.y)
+        hits = [box for box in boxes.get(name, []) if box.contains(point)]
+        if len(hits) != 1:
+            continue
+        box = hits[0]
+        if text.string in pins:
+            raise ValueError(f"{path}: pin {text.string} is labelled twice")
+        pins[text.string] = (name, [[box.left, box.bottom], [box.right, box.top]])
+    return pins
+
+
+def place_cells(path, cellname, placements):
+    """Add GDS cells as instances to cellname in path; placements holds (GDS file, (x, y)) in nm.
+
+    The placed cells lose their labels, so that the top cell's pins alone name the nets.
+    """
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.cell(cellname)
+    if top is None:
+        raise ValueError(f"{path} has no cell {cellname}")
+    for source, (x, y) in placements:
+        before = {cell.cell_index() for cell in layout.each_cell()}
+        layout.read(str(source))
+        added = [cell for cell in layout.each_cell() if cell.cell_index() not in before]
+        roots = [cell for cell in added if cell.is_top()]
+        if len(roots) != 1:
+            raise ValueError(f"{source}: expected one top cell, found {len(roots)}")
+        for cell in added:
+            for index in layout.layer_indexes():
+                for shape in list(cell.shapes(index).each(kdb.Shapes.STexts)):
+                    cell.shapes(index).erase(shape)
+        top.insert(kdb.CellInstArray(roots[0].cell_index(), kdb.Trans(int(x), int(y))))
+    layout.write(str(path))
     return path

@@ -106,3 +106,16 @@ def test_laygo2_template():
     assert bbox.tolist() == [[-320, -130], [320, 130]]
     instance = template.generate(name="v", params={"columns": 2})
     assert len(instance.native_elements) == 4
+
+
+def test_stack_from_met1_to_met4_holds_every_cut_and_a_met3_pad():
+    layers = [shape.layer[0] for shape in contacts.stack((0, 0), 1, 4)]
+    for layer in ("via", "via2", "via3", "met1", "met2", "met3", "met4"):
+        assert layer in layers
+    assert layers.count("met3") == 3
+
+
+@pytest.mark.parametrize("low, high", [(2, 2), (3, 1), (0, 2), (1, 5)])
+def test_stack_outside_met1_to_met4_is_refused(low, high):
+    with pytest.raises(TechError, match="no via stack"):
+        contacts.stack((0, 0), low, high)

@@ -33,7 +33,6 @@ CHANNEL_GAP = 600      # string edge to the first track, and last track to the f
 ROW_GAP = 1500         # n row to the p row's n-ring well
 RING_CLEARANCE = 1000
 PIN_LENGTH = 600
-MET3_PAD = 500
 
 
 @dataclass
@@ -71,18 +70,8 @@ def rect(design, box, layer):
 
 
 def via_stack(design, x, y, low, high):
-    """Cuts and pads from metal `low` up to metal `high` at (x, y), in global nm."""
-    steps = {1: "via1", 2: "via2", 3: "via3"}
-    if low < 3 < high:
-        # A via2 and via3 pad alone is below the met3 minimum area (m3.6).
-        rect(design, [[x - MET3_PAD // 2, y - MET3_PAD // 2], [x + MET3_PAD // 2, y + MET3_PAD // 2]], "met3")
-    for level in range(low, high):
-        if steps[level] == "via3":
-            shapes = tech.via_rects("via3", (x, y))
-        else:
-            shapes = contacts.rects(steps[level], (x, y), direction="x")
-        for shape in shapes:
-            design.append(shape)
+    for shape in contacts.stack((x, y), low, high):
+        design.append(shape)
 
 
 # PLANNING

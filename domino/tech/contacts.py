@@ -1,4 +1,4 @@
-"""Contact and via templates from diffusion and poly up to met3."""
+"""Contact and via templates from diffusion and poly up to met3, and via stacks up to met4."""
 
 from dataclasses import dataclass
 from functools import lru_cache
@@ -6,7 +6,9 @@ from functools import lru_cache
 import numpy as np
 import laygo2.object as lo
 
-from domino.tech import GRID_NM, TechError, rule_nm
+from domino.tech import GRID_NM, TechError, rule_nm, via_rects
+
+MET3_PAD = 500  # nm square, a via2 and via3 pad alone is below the met3 minimum area (m3.6)
 
 
 @dataclass(frozen=True)
@@ -153,3 +155,20 @@ def template(kind):
                                   transform=transform, params=params)
 
     return lo.UserDefinedTemplate(name=kind, bbox_func=bbox, pins_func=pins, generate_func=generate)
+
+
+def stack(center, low, high):
+    """Cuts and pads from metal `low` up to metal `high` (1 to 4) at center, in nm."""
+    if not 1 <= low < high <= 4:
+        raise TechError(f"no via stack from met{low} to met{high}")
+    x, y = center
+    shapes = []
+    if low < 3 < high:
+        half = MET3_PAD // 2
+        shapes.append(lo.Rect(xy=[[x - half, y - half], [x + half, y + half]], layer=["met3", "drawing"]))
+    for level in range(low, high):
+        if level == 3:
+            shapes += via_rects("via3", (x, y))
+        else:
+            shapes += rects(f"via{level}", (x, y), direction="x")
+    return shapes

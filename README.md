@@ -23,6 +23,18 @@ A code k selects tap k on OUTP and tap 32 - k on OUTN. The logic must keep to th
 
 The sizing chose transmission gates on taps 16 to 19, where the architecture note (SAR core and primitive library, section Sizing) expected 14 to 18, because the hand model found that set the smallest that settles. The floating string then rests at VCM, and when it wakes only its faster modes move. Leaving it to float made the first 8-tap move at slow_hot, 125 C take 38.8 ns instead of 27.6 ns, in the same bench on the same extracted layout, because the string had drifted toward VREFP.
 
+The first form of the analog part (sar_analog) places the rdac below the middle of the cdac and joins each rdac output to its side's LSB bottom-plate bus on met4, so the LSB capacitors are driven by the string. A p+ ring to VSS surrounds both cells and takes the cdac's ground bus and the rdac's outer ring. Until the DAC switches exist, every other bottom plate and every tap select is a pin of sar_analog. The sampler, the DAC switches and the comparator join it later, and its pins will change then.
+
+| sar_analog pin | Use |
+|---|---|
+| CTOPP, CTOPN | top plates |
+| BP6 to BP0, BN6 to BN0 | bottom plates of the binary groups |
+| BPL, BNL | LSB bottom plates, which are the rdac outputs OUTP and OUTN |
+| VREFP, VREFN, EN, EN_B, SP<t>, SN<t>, SPB<t>, SNB<t>, VDDA | as on the rdac |
+| VSS | the outer ring, the cdac's shields and ground bus, the rdac's rings |
+
+The static linearity of the hybrid DAC is found by the linearity bench on the extracted sar_analog. It drives one bottom plate at a time with a 1 kHz AC source and reads both top plates, which gives every group's weight on the differential top-plate voltage, parasitics included. It then selects each tap on both outputs (tap k on P with tap 32 - k on N) and reads the LSB bottom plates at the operating point. The behavioural SAR loop (domino.analysis.linearity) takes these weights and tap voltages through VCM-based switching (bit 11 is the sign of the held input, each of the next seven decisions moves one group from VCM to VT on one side and to VB on the other, and the last four move the LSB capacitors by 8, 4, 2 and 1 taps) and finds the transition of every one of the 4096 codes, from which DNL and INL follow with the end-point fit. The tap steps and Cp / C come from the same run. Cp / C is 1 / (sum of one side's weights) - 1, and doc/sar_analog.md compares it with the sum of the extracted top-plate capacitances.
+
 ## Use
 
 ```
@@ -30,7 +42,7 @@ make          # venv, sizing, netlists and layouts of every cell
 make test     # make, then pytest, then signoff run, then the open items
 ```
 
-`make` needs python3 (3.11 or newer), rsync and `PDK_ROOT` pointing at the folder that holds sky130A. It installs the project and its Python packages into `.venv`. laygo2 0.6.9 comes from PyPI and imports NumPy, PyYAML and matplotlib without declaring them, so pyproject.toml lists all three. `make lock` copies the locked specification from the shared folder, and `make bench` times the cdac generation.
+`make` needs python3 (3.11 or newer), rsync and `PDK_ROOT` pointing at the folder that holds sky130A. It installs the project and its Python packages into `.venv`. laygo2 0.6.9 comes from PyPI and imports NumPy, PyYAML and matplotlib without declaring them, so pyproject.toml lists all three. `make lock` copies the locked specification from the shared folder, and `make bench` times the cdac generation. `make long` runs the linearity bench with 200 mismatch samples outside CI.
 
 ## Sign-off
 
@@ -49,9 +61,10 @@ The project needs the machine's `signoff` command, with Magic, Netgen, KLayout a
 | domino/primitives | generators: cap_array, resistor_string, mos, tgate, guard_ring |
 | domino/sizing | sizing code; writes doc/sizing.md and build/sizing/sizing.json |
 | domino/gds.py | GDS output of laygo2 designs |
-| domino/analysis | settling time from ngspice waveforms |
+| domino/analysis | settling time from ngspice waveforms, the behavioural SAR loop with DNL and INL |
 | blocks/cdac | group list, layout generator, netlist script and its output cdac.spice, extraction report |
 | blocks/rdac | tap list, layout generator, netlist script and its output rdac.spice, the rdac_settle deck with the script that writes it, its post-processor and report |
+| blocks/sar_analog | pin list, layout generator, netlist script and its output sar_analog.spice, the linearity bench and its report |
 | tests | pytest; tests/faults holds the planted faults |
 | doc | sizing and extraction reports, design review table, CI timing |
 
@@ -64,6 +77,7 @@ The technology reads what the kit states in machine-readable files: layer number
 - Off-grid shapes: the met3 tracks sit at offsets from each column centre and the bottom-plate buses on their own pitch, so they are added as laygo2 rectangles rather than routed on a laygo2 grid.
 - The kit's KLayout PCell library does not load here, so every device is drawn by our own generators.
 - Contacts and vias below met3 are laygo2 templates in domino/tech/contacts.py, built from the rule values. The rdac's routing (met1 jogs beside the string, met2 tap risers, met3 output buses, met4 gate risers and straps) is added as laygo2 rectangles at positions computed from the device plans, because its tracks follow the taps of the folded string rather than one pitch.
+- Cells drawn by other generators: laygo2 0.6.9 writes only its own designs, so sar_analog draws its routing, ring and pins in laygo2 and domino/gds.py then reads the cdac and rdac GDS into the same file with klayout.db and places them as instances. Their labels are removed in that copy, so the top cell's pins alone name the nets.
 - The transmission gates of the rdac are drawn as an nfet in an nfet row and a pfet in a pfet row, joined by the tap riser and the output buses. The stand-alone tgate primitive, which stacks both devices in one cell with its own taps, would break the rows' wells and rings.
 
 ## Results
