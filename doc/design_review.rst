@@ -19,7 +19,7 @@ First review
      - Two shorted RDAC taps narrow two codes to 16/31 LSB, a DNL of about -0.48 LSB, which no DNL row at 0.9 LSB can catch.
      - serious
      - The layout-only short is left to LVS. The design version is aimed at the tap-step rows (rdac_step_min, rdac_step_max).
-     - Fault rdac_taps_shorted (met4 from tap 15 to tap 16 in the layout generator only) is caught by lvs in ``signoff run signoff/sar_core.toml``: 31 resistors in the layout against 32 in the schematic. Open: rdac_taps_shorted_design and the tap-step rows, with the linearity bench.
+     - Fault rdac_taps_shorted (met4 from tap 15 to tap 16 in the layout generator only) is caught by lvs in ``signoff run signoff/sar_core.toml``: 31 resistors in the layout against 32 in the schematic. Fault rdac_taps_shorted_design (the same join in layout and schematic) is caught by spec:rdac_step_min in the same run, with a smallest step of -6.6e-5 of VT/32 over the 40 samples. In the behavioural loop a shorted string narrows codes 15 and 16 of every 32 to 16/31 LSB, a DNL of -0.484 LSB (tests/test_linearity.py), so no DNL row would have caught it.
    * - R2
      - Probes 0.25 LSB either side of a predicted edge cannot give a code width, and a common shift puts both probes on one side.
      - serious
@@ -34,7 +34,7 @@ First review
      - The top-plate parasitic shrinks every DAC step against the input, so a -0.5 dBFS input clips once Cp/C passes 5.9 %. The plan had no Cp budget.
      - serious
      - Cp/C aimed at 3 % by the sizing code, which sets the unit at 4.00 um because of it (mismatch alone allows 2.55 um). Held at 5 % by the parasitic_ratio row.
-     - Budget: doc/sizing.md (2.97 %). Extracted cdac alone: 136.9 fF a side, 2.99 % (doc/cdac.md, from ``signoff run signoff/sar_core.toml``). The row itself stays open until the linearity bench prints parasitic_ratio at the three corners with the sampler and comparator attached; the FFT clipping test comes with the fft bench.
+     - Budget: doc/sizing.md (2.97 %). The linearity bench prints parasitic_ratio from the AC weights of the extracted sar_analog at every corner of ``signoff run signoff/sar_core.toml``: 2.99 % at tt, 2.58 % at slow_hot and 3.50 % at fast_cold, against the 5 % row. The sum of the extracted top-plate capacitances gives the same ratio to four digits at each corner (doc/sar_analog.md, and tests/test_sar_analog.py at tt). Open: the sampler and the comparator inputs add to Cp when they are placed in sar_analog, and the FFT clipping test comes with the fft bench.
    * - R5
      - The comparator's margin was limited so that a four-times-longer tail would fail, and its speed was budgeted at slow_hot although it is slowest at ss, -40 C, 1.62 V.
      - serious
@@ -74,7 +74,7 @@ First review
      - msb_unit_deleted moves dnl_min to -1.0 but dnl_max only to +0.02, and each fault entry needs one row.
      - moderate
      - fails = "spec:dnl_min".
-     - open: fault msb_unit_deleted, with the linearity bench.
+     - Fault msb_unit_deleted (one P-side unit of the 64-unit group left out of layout and schematic) is caught by spec:dnl_min in ``signoff run signoff/sar_core.toml``, at -1 LSB in all 40 samples. The missing unit leaves 16 codes missing at mid-scale (2040 to 2055) rather than one narrow code at 1023/1024 and 3071/3072, because in VCM-based switching the 64-unit group is weighed against the lower groups and the LSB capacitor only at the mid-scale transition. The hand calculation and the loop agree to 1e-9 (tests/test_linearity.py).
    * - R13
      - The logic was said to be timed at every corner, but the hd Liberty stops at ss_100C_1v60 and ff_n40C_1v95.
      - moderate

@@ -97,8 +97,15 @@ The figures below come from `make test` on this machine.
 | four-tap move onto taps 20 and 12 (no row) | 42.2 ns at slow_hot, -40 C, over two cycles less 8 ns | same run |
 | string current on, off | 16.6 to 28.8 uA, at most 0.83 nA | same run |
 | fault rdac_taps_shorted | caught by LVS | same run |
+| sar_analog DRC, LVS, extraction | pass, 38149 um2 | `signoff run signoff/sar_core.toml` |
+| linearity, worst of 40 samples at tt | DNL +0.32 and -0.50 LSB, INL +0.60 and -0.60 LSB, tap steps 0.981 to 1.021 of VT / 32 | same run, doc/sar_analog.md |
+| linearity, nominal tt | DNL +0.13 and -0.15 LSB, INL +0.29 and -0.29 LSB | same run |
+| linearity, worst of 200 samples at tt | DNL +0.32 and -0.50 LSB, INL +0.62 and -0.62 LSB, tap steps 0.978 to 1.028 | `make long` |
+| parasitic_ratio | 2.99 % at tt, 2.58 % at slow_hot, 3.50 % at fast_cold (row 5 %) | `signoff run signoff/sar_core.toml` |
+| linearity at the crossing corners | DNL within +0.18 and -0.17 LSB, tap steps 0.990 to 1.003 | `make crossings`, doc/sar_analog.md |
+| faults msb_unit_deleted, rdac_taps_shorted_design | caught by spec:dnl_min (-1 LSB) and spec:rdac_step_min (0 of VT / 32) | `signoff run signoff/sar_core.toml` |
 
-The extracted wiring from the top plate to each group is within 2.7 % per unit across the groups (doc/cdac.md). At the major carry it leaves a systematic error of -0.08 LSB on each side, about -0.16 LSB differential, which the linearity bench will see on top of mismatch. We tried cutting each bottom plate back to 0.14 um above its capacitor, so that the last row sits clear of the joiner bar. The per-unit spread fell to 1.1 %, but the carry error grew to -0.11 LSB a side and Cp/C rose from 2.99 % to 3.04 % (same signoff run and report), so the plates stay as drawn.
+The extracted wiring from the top plate to each group is within 2.7 % per unit across the groups (doc/cdac.md). At the major carry it leaves a systematic error of -0.08 LSB on each side, about -0.16 LSB differential. The linearity bench finds -0.150 LSB at code 2047 on the nominal extracted sar_analog, which mismatch adds to. We tried cutting each bottom plate back to 0.14 um above its capacitor, so that the last row sits clear of the joiner bar. The per-unit spread fell to 1.1 %, but the carry error grew to -0.11 LSB a side and Cp/C rose from 2.99 % to 3.04 % (same signoff run and report), so the plates stay as drawn.
 
 The rdac_settle bench steps at most 100 ps. A first version stepped at most 10 ps and took eight times the CPU time. On an earlier sizing of the switches both versions were run on the same extracted rdac, and the worst figures agreed within 0.3 ns (34.59 ns and 34.59 ns for the 8-tap moves, 30.82 ns and 30.52 ns for the one-tap moves).
 
