@@ -74,7 +74,7 @@ rdac-report:
 
 # After `make long` and `make crossings`, so that their runs are in the report
 sar_analog-report:
-	$(PY) blocks/sar_analog/report.py --long $(BUILD)/signoff/sar_core.sim.linearity \
+	$(PY) blocks/sar_analog/report.py --long $(BUILD)/long/linearity \
 		--crossings $(BUILD)/signoff/crossings.sim.linearity --out doc/sar_analog.md
 
 signoff:
@@ -86,8 +86,10 @@ rdac-mismatch: all
 
 # Outside CI: the linearity bench with 200 mismatch samples at tt, after a build of every cell
 long: all
-	mkdir -p $(BUILD)/long
-	signoff sim signoff/sar_core.toml linearity --samples 200 | tee $(BUILD)/long/linearity.txt
+	rm -rf $(BUILD)/long && mkdir -p $(BUILD)/long
+	signoff sim signoff/sar_core.toml linearity --samples 200 > $(BUILD)/long/linearity.txt; \
+		status=$$?; cat $(BUILD)/long/linearity.txt; exit $$status
+	cp -r $(BUILD)/signoff/sar_core.sim.linearity $(BUILD)/long/linearity
 
 # Outside CI: the shortest bench of each block at the corners that the specification's three leave out
 crossings: all

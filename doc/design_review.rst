@@ -148,8 +148,8 @@ One fresh reviewer read the plan, the earlier reviews and the rdac as built (siz
    * - RD5
      - The bench loads each output with 20 fF for the bottom-plate wiring. In the extracted cdac the LSB bottom-plate net carries about 29.3 fF, most of it to neighbouring bottom plates, before the route to the rdac and the LSB switch drains are added. The rdac's own outputs add 67 fF that the sizing left out (doc/rdac.md).
      - moderate
-     - Take the load from the extracted nets once sar_analog joins the cells, and size with it.
-     - open: the rdac bench on sar_analog.
+     - Take the load from the extracted nets once sar_analog joins the cells, and size with it. The extracted sar_analog now gives 102.6 fF on BPL and 100.3 fF on BNL besides the LSB unit, about 36 fF more than the rdac's own outputs. The same deck with its wiring load raised from 20 fF to 36 fF (``signoff sim`` at slow_hot, -40 C, on a scratch configuration that is not committed) gave 37.1 ns for the worst 8-tap move, 42.0 ns for the one-tap move onto tap 15 and 44.7 ns for the four-tap move onto tap 20, against 35.5, 39.7 and 42.2 ns with 20 fF. The one-tap move then sits on its 42 ns row.
+     - open: the rdac bench on the extracted LSB load, with the fix of RD1 to RD3.
    * - RD6
      - The rdac is 7017 um2 and the cdac 17095 um2, against 6000 um2 that the plan's area table gives the rdac, DAC switches, sampler and comparator together and 15000 um2 for the cdac.
      - moderate
@@ -162,3 +162,50 @@ One fresh reviewer read the plan, the earlier reviews and the rdac as built (siz
      - listed miss: tests/test_settle.py::test_drift_inside_band_is_refused (expected to fail).
 
 Lesser remarks taken in: the sizing chose transmission gates on taps 16 to 19, where the plan expected 14 to 18, and the README says so; the bench switches both gates of a transmission gate and the old and new selects on the same 0.1 ns edges, so the logic's skew and any select overlap are not exercised; the LSB capacitor's VCM switch must open before the first tap select (break before make), which the README now states.
+
+Review of the first sar_analog and its linearity bench
+------------------------------------------------------
+
+One fresh reviewer read the plan, the earlier reviews and the first sar_analog with its linearity bench, loop, tests and fault patches. It wrote its own node-voltage SAR loop from the plan's text, which agreed with the bench's transitions on 5,170 inputs, and ran a transient of real charge redistribution on the extracted netlist, which gave the weight of the 64-unit group as -0.9708856 against -0.9708855 from the AC method. It also checked that the kit's MIM mismatch is drawn per instance (the single-unit groups spread by 0.115 % and 0.119 % over the 40 samples, against 0.113 % from the sizing), and that both fault patches say only what they do.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 26 25
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LN1
+     - The tap steps were taken between taps 1 and 31 over their own mean, so a short of the end segment from VREFN to tap 1, or from tap 31 to VREFP, left every step at 1.000 while codes 31 of every 32 narrowed to a DNL of -0.48 LSB. No row caught it.
+     - serious
+     - The steps now run from VREFN through taps 1 to 31 to VREFP, each over VT / 32, so the power-down switches are in the end steps. On the extracted sar_analog at nominal tt the end step from VREFN reads 1.014, from the nfet's drop.
+     - tests/test_linearity.py::test_a_shorted_end_segment_is_a_zero_step, on both ends.
+   * - LN2
+     - Cp / C came from one side's own weights, which count a capacitance between the two top plates once. The differential full scale shrinks by Cp + 2 Cx, so with 5 % to ground and 2.5 % between the plates the bench printed 7.44 % where the full scale had shrunk by 10 %. The sum in the report had the same blind spot, so the two agreed. The extracted sar_analog has no such capacitance today.
+     - moderate
+     - parasitic_ratio is now 2 / (sum of both sides' differential weights) - 1, and the report's second calculation solves the two top plates with the capacitance between them.
+     - tests/test_linearity_bench.py::test_coupling_between_the_top_plates_counts_twice (10 %), tests/test_sar_analog.py::test_differential_ratio_by_hand for the hand calculation of the sum.
+   * - LN3
+     - The bench drives the bottom plates as pins. When the DAC switches join sar_analog those pins go, and the bench stops with "no pin BP6". Cp / C is also 3.50 % at fast_cold before the sampler and the comparator inputs are added, which is 70 % of the row.
+     - moderate
+     - Open. The work that adds the DAC switches must bring the bench with it: for each group, its controls put that group alone on VT with AC on VREFP, the others and the LSB capacitor at VCM, the string off. The sizing code should estimate the sampler's and the comparator's input capacitance before they are placed.
+     - open: the DAC switches and their bench, and the parasitic_ratio row at fast_cold.
+   * - LN4
+     - A tap switch that never closes read whatever leakage set at the open output. On tap 16, which the loop never selects (it only parks the string), that is close to the right voltage, so the steps came out at 0.666 and 1.334 and DNL did not move. An open switch on tap 17 was caught.
+     - minor
+     - Each tap is read a second time with its output loaded to 0 V through 1 GOhm. A closed switch moves the reading by microvolts, so a tap that moves by more than VT / 128 stops the bench with the tap's name.
+     - tests/test_linearity_bench.py::test_a_tap_switch_that_never_closes_stops_the_bench (taps 16 and 31 on P, tap 1 on N).
+   * - LN5
+     - EN, EN_B, the tap selects and the string's nodes move during a conversion, and the AC runs drive only the bottom plates, so coupling from those nets onto the top plates is not in the weights. The reviewer drove all of them together at 1 V AC and read 3.8e-13 V on the top plates.
+     - minor
+     - None now, because there is nothing to find. The carry and fft benches simulate the moving nets at transistor level.
+     - open: carry and fft benches.
+   * - LN6
+     - ``make long`` piped signoff into tee, so it would exit 0 when signoff failed, and the report read its 200 samples from a folder that any later run of the bench overwrites.
+     - minor
+     - The target keeps signoff's exit status and copies the run to build/long/linearity, which the report reads.
+     - ``make long``, ``make sar_analog-report``.
+
+Lesser remarks taken in: the architecture note says that taps 1 to 31 are reached, but the loop never selects tap 16, which only parks the string while it is off; the one-unit-missing case of the work order lands at mid-scale (R12 above).

@@ -212,14 +212,32 @@ def test_tap_step_limits(move, below, above):
 
 @pytest.mark.parametrize("ratio, above", [(0.051, True), (0.049, False)])
 def test_parasitic_limit(ratio, above):
-    side = {group: UNITS[group] / 128 / (1 + ratio) for group in GROUPS}
-    assert parasitic_ratio(side) == pytest.approx(ratio, rel=1e-12)
-    assert (parasitic_ratio(side) > 0.05) == above
+    weights = {side: {group: UNITS[group] / 128 / (1 + ratio) for group in GROUPS} for side in ("P", "N")}
+    assert parasitic_ratio(weights) == pytest.approx(ratio, rel=1e-12)
+    assert (parasitic_ratio(weights) > 0.05) == above
+
+
+def test_parasitic_ratio_takes_the_mean_of_both_sides():
+    # Full scale is VT times the mean weight sum: sides at 1/1.02 and 1/1.06 give 2/(1/1.02 + 1/1.06) - 1.
+    weights = {side: {group: UNITS[group] / 128 / scale for group in GROUPS}
+               for side, scale in (("P", 1.02), ("N", 1.06))}
+    assert parasitic_ratio(weights) == pytest.approx(2 / (1 / 1.02 + 1 / 1.06) - 1, rel=1e-12)
 
 
 def test_tap_steps_of_one_output():
-    steps = tap_steps({tap: tap * 0.05 + 0.1 for tap in range(1, 32)})
-    assert steps.shape == (30,) and steps == pytest.approx(1)
+    steps = tap_steps(ideal_taps(VT)["P"], VT)
+    assert steps.shape == (32,) and steps == pytest.approx(1)
+
+
+@pytest.mark.parametrize("tap, value, step", [(1, 0.0, 0), (31, VT, 31)])
+def test_a_shorted_end_segment_is_a_zero_step(tap, value, step):
+    # Tap 1 on VREFN, or tap 31 on VREFP, leaves the inner 30 steps equal to each other.
+    taps = ideal_taps(VT)
+    taps["N"][tap] = value
+    found = figures(ideal_weights(), taps, VT)
+    assert found["rdac_step_min"] == pytest.approx(0, abs=1e-12)
+    assert (found["rdac_step_min_output"], found["rdac_step_min_tap"]) == ("N", step)
+    assert found["rdac_step_max"] == pytest.approx(2)
 
 
 # BAD INPUT
@@ -289,12 +307,22 @@ def test_bad_transitions():
 
 
 def test_bad_tap_steps_and_parasitic():
-    with pytest.raises(LinearityError, match="not above tap 1"):
-        tap_steps({tap: 0.9 for tap in range(1, 32)})
     with pytest.raises(LinearityError, match="tap 31 missing"):
-        tap_steps({tap: tap * 0.05 for tap in range(1, 31)})
+        tap_steps({tap: tap * 0.05 for tap in range(1, 31)}, VT)
+    with pytest.raises(LinearityError, match="outside"):
+        tap_steps({tap: tap * 0.07 for tap in range(1, 32)}, VT)
+    with pytest.raises(LinearityError, match="VT"):
+        tap_steps(ideal_taps(VT)["P"], 0)
+    weights = ideal_weights()
+    del weights["N"]["L"]
     with pytest.raises(LinearityError, match="group L missing"):
-        parasitic_ratio({group: UNITS[group] / 130 for group in GROUPS[:-1]})
+        parasitic_ratio(weights)
     with pytest.raises(LinearityError, match="more than 1"):
-        parasitic_ratio({group: UNITS[group] / 120 for group in GROUPS})
-    assert math.isclose(parasitic_ratio(ideal_weights()["P"]), 0, abs_tol=1e-12)
+        parasitic_ratio({side: {group: UNITS[group] / 120 for group in GROUPS} for side in ("P", "N")})
+    assert math.isclose(parasitic_ratio(ideal_weights()), 0, abs_tol=1e-12)
+
+
+def test_a_string_with_no_steps_gives_zero_not_an_error():
+    taps = {side: {tap: VT / 2 for tap in range(1, 32)} for side in ("P", "N")}
+    found = figures(ideal_weights(), taps, VT)
+    assert found["rdac_step_min"] == 0 and found["rdac_step_max"] == pytest.approx(16)

@@ -1,9 +1,10 @@
-import importlib.util
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+from blockfiles import load
 
 ROOT = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "blocks" / "sar_analog" / "sar_analog.spice"
@@ -12,19 +13,12 @@ PARASITIC = 64e-15     # over 128 units of 10 fF, exactly 5 %
 SEGMENT = 2500.0
 
 
-def load(name):
-    spec = importlib.util.spec_from_file_location(f"sar_analog_{name}", ROOT / "blocks" / "sar_analog" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-bench = load("linearity")
+bench = load("sar_analog", "linearity")
 PORTS = bench.subckt_ports(SCHEMATIC.read_text())
 COUNTS = {"6": 64, "5": 32, "4": 16, "3": 8, "2": 4, "1": 2, "0": 1, "L": 1}
 
 
-def ideal_cell(ports=PORTS, missing_unit=False):
+def ideal_cell(ports=PORTS, missing_unit=False, coupling=0.0, dead=()):
     """sar_analog from ideal capacitors, resistors and switches, with the real pin list."""
     lines = [f".subckt sar_analog {' '.join(ports)}", ".model swm sw vt=0.9 vh=0 ron=100 roff=1e15"]
     for side, top in (("P", "CTOPP"), ("N", "CTOPN")):
@@ -36,11 +30,15 @@ def ideal_cell(ports=PORTS, missing_unit=False):
             if net in ports:
                 lines.append(f"c{side}{group} {top} {net} {units * UNIT:g}")
         lines.append(f"cp{side} {top} VSS {PARASITIC:g}")
+    if coupling:
+        lines.append(f"cx CTOPP CTOPN {coupling:g}")
     ends = {0: "VREFN", 32: "VREFP"}
     for tap in range(32):
         lines.append(f"rs{tap} {ends.get(tap, f'T{tap}')} {ends.get(tap + 1, f'T{tap + 1}')} {SEGMENT:g}")
     for side, output in (("P", "BPL"), ("N", "BNL")):
         for tap in range(1, 32):
+            if (side, tap) in dead:
+                continue
             if f"S{side}{tap}" in ports:
                 lines.append(f"sn{side}{tap} {output} T{tap} S{side}{tap} VSS swm")
             if f"S{side}B{tap}" in ports:
@@ -66,6 +64,19 @@ def test_ideal_cell_gives_zero_dnl_and_five_percent(tmp_path):
     assert result["rdac_step_min"] == pytest.approx(1, abs=1e-6)
     assert result["rdac_step_max"] == pytest.approx(1, abs=1e-6)
     assert result["parasitic_ratio"] == pytest.approx(PARASITIC / (128 * UNIT), rel=1e-6)
+
+
+def test_coupling_between_the_top_plates_counts_twice(tmp_path):
+    # 64 fF to ground and 32 fF between the plates shrink the full scale by (64 + 2 x 32) / 1280.
+    result = run_cell(tmp_path, ideal_cell(coupling=32e-15))
+    assert result["parasitic_ratio"] == pytest.approx(0.1, rel=1e-6)
+
+
+@pytest.mark.parametrize("side, tap", [("P", 16), ("N", 1), ("P", 31)])
+def test_a_tap_switch_that_never_closes_stops_the_bench(tmp_path, side, tap):
+    output = "BPL" if side == "P" else "BNL"
+    with pytest.raises(bench.BenchError, match=f"tap {tap} does not reach {output}"):
+        run_cell(tmp_path, ideal_cell(dead=[(side, tap)]))
 
 
 def test_one_unit_missing_in_the_cell_gives_missing_codes(tmp_path):
@@ -114,7 +125,7 @@ def test_ngspice_error_line_fails():
 def test_a_value_ngspice_did_not_print_fails():
     values = bench.parse("w_bp6_ctopp = 4.9e-01\n")
     with pytest.raises(bench.BenchError, match="printed no"):
-        bench.assemble(values)
+        bench.assemble(values, 1.8)
 
 
 def test_command_prints_no_figure_on_a_bad_netlist(tmp_path):

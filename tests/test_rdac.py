@@ -1,4 +1,3 @@
-import importlib.util
 import json
 import re
 import sys
@@ -7,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from blockfiles import load
 from readback_string import read_string
 
 from domino.analysis.settle import SettleError
@@ -21,15 +21,7 @@ import settle_post  # noqa: E402
 from taps import SEGMENTS, ports, select_pins, tap_kinds  # noqa: E402
 
 
-def load(name):
-    """A module of blocks/rdac whose name the cdac's scripts also use."""
-    spec = importlib.util.spec_from_file_location(f"rdac_{name}", ROOT / "blocks" / "rdac" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-netlist = load("netlist")
+netlist = load("rdac", "netlist")
 
 
 @pytest.fixture(scope="module")
@@ -178,7 +170,7 @@ def test_post_refuses_a_missing_record(tmp_path):
 
 # REPORT
 
-report = load("report")
+report = load("rdac", "report")
 
 
 def test_report_picks_the_worst_run_in_either_order():

@@ -1,4 +1,3 @@
-import importlib.util
 import json
 import os
 import subprocess
@@ -9,6 +8,8 @@ import laygo2.object as lo
 import numpy as np
 import pytest
 
+from blockfiles import load
+
 from domino import gds
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,16 +17,9 @@ GDS = ROOT / "build" / "gds" / "sar_analog.gds"
 SIZING = ROOT / "build" / "sizing" / "sizing.json"
 
 
-def load(name):
-    spec = importlib.util.spec_from_file_location(f"sar_analog_{name}", ROOT / "blocks" / "sar_analog" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-netlist = load("netlist")
-report = load("report")
-bench = load("linearity")
+netlist = load("sar_analog", "netlist")
+report = load("sar_analog", "report")
+bench = load("sar_analog", "linearity")
 
 
 @pytest.fixture(scope="module")
@@ -103,13 +97,26 @@ def test_top_plate_sum_by_hand(tmp_path):
     path = write_netlist(tmp_path / "cell.spice", [
         "X1 CTOPP BP6 sky130_fd_pr__cap_mim_m3_2 w=4 l=4",
         "X2 CTOPP BP6 sky130_fd_pr__cap_mim_m3_2 w=4 l=4",
-        "C1 BP6 CTOPP 2f", "C2 CTOPP VSS 3.0e-15", "C3 CTOPN VSS 9f",
+        "C1 BP6 CTOPP 2f", "C2 CTOPP VSS 3.0e-15", "C3 CTOPN VSS 9f", "C4 CTOPN CTOPP 1f",
         "X3 a b c VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15"])
     figures = report.top_plate(*report.read_netlist(path), "P", 10e-15)
     assert figures["units"] == 2
     assert figures["array"] == pytest.approx(22e-15)
     assert figures["parasitic"] == pytest.approx(3e-15)
-    assert figures["ratio"] == pytest.approx(3 / 22)
+    assert figures["coupling"] == pytest.approx(1e-15)
+
+
+@pytest.mark.parametrize("coupling", [0.0, 10e-15])
+def test_differential_ratio_by_hand(coupling):
+    # Equal sides: the full scale shrinks by C / (C + Cp + 2 Cx).
+    side = {"array": 1000e-15, "parasitic": 30e-15, "coupling": coupling}
+    assert report.differential_ratio(side, dict(side)) == pytest.approx((30e-15 + 2 * coupling) / 1000e-15)
+
+
+def test_unequal_sides_take_the_mean_of_their_sums():
+    p = {"array": 1000e-15, "parasitic": 20e-15, "coupling": 0.0}
+    n = {"array": 1000e-15, "parasitic": 60e-15, "coupling": 0.0}
+    assert report.differential_ratio(p, n) == pytest.approx(2 / (1 / 1.02 + 1 / 1.06) - 1)
 
 
 def test_a_netlist_without_the_top_plate_fails(tmp_path):
@@ -135,5 +142,5 @@ def test_bench_ratio_equals_the_extracted_sum(tmp_path):
     header.write_text(f".lib {library} tt\n.temp 27\n")
     result = bench.run(header, extracted, tmp_path, 1.8)
     c_unit = json.loads(SIZING.read_text())["c_unit_ff"]["nom"] * 1e-15
-    sums = [report.top_plate(*report.read_netlist(extracted), side, c_unit)["ratio"] for side in ("P", "N")]
-    assert result["parasitic_ratio"] == pytest.approx(max(sums), rel=2e-3)
+    plates = [report.top_plate(*report.read_netlist(extracted), side, c_unit) for side in ("P", "N")]
+    assert result["parasitic_ratio"] == pytest.approx(report.differential_ratio(*plates), rel=2e-3)

@@ -3,10 +3,13 @@ import json
 import re
 from pathlib import Path
 
+from domino import extracted
+from domino.extracted import ExtractedError
+
 CORNERS = ("tt", "slow_hot", "fast_cold")
 TEMPERATURES = ("-40", "27", "125")
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$")
-UNITS = {"f": 1e-15, "p": 1e-12, "a": 1e-18, "": 1.0}
+DEVICES = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__res_high_po_1p41")
 
 
 class ReportError(ValueError):
@@ -40,21 +43,11 @@ def read_runs(folder):
 
 def output_wiring(path, nets=("OUTP", "OUTN")):
     """Extracted capacitance from each output net to anything, in fF."""
-    path = Path(path)
-    if not path.is_file():
-        raise ReportError(f"no extracted netlist at {path}")
-    totals = {net: 0.0 for net in nets}
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if not words or not words[0].upper().startswith("C"):
-            continue
-        match = re.fullmatch(r"([0-9.]+(?:e[-+]?\d+)?)([fpa]?)", words[3], re.I) if len(words) == 4 else None
-        if not match:
-            raise ReportError(f"{path}: unparsed capacitor: {line.strip()}")
-        value = float(match.group(1)) * UNITS[match.group(2).lower()] * 1e15
-        for net in nets:
-            if net in words[1:3]:
-                totals[net] += value
+    try:
+        wiring, _units = extracted.read(path, DEVICES)
+    except (ExtractedError, FileNotFoundError) as error:
+        raise ReportError(str(error)) from None
+    totals = {net: 1e15 * sum(value for pair, value in wiring.items() if net in pair) for net in nets}
     if not all(totals.values()):
         raise ReportError(f"{path}: no wiring on {', '.join(net for net, value in totals.items() if not value)}")
     return totals

@@ -16,9 +16,10 @@ FREQUENCY = "1k"
 TOP_TIE = "1e12"       # DC path for a floating top plate, far above the array's reactance at 1 kHz
 DRIVE = "1"            # LSB bottom-plate source during the AC runs
 OPEN = "1e15"          # the same resistor during the tap readout
+LOAD = "1e9"           # and during the second readout, to 0 V, which an open switch cannot hold off
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-RESULT = re.compile(rf"^(w|t)_(\w+) = ({NUMBER})$")
+RESULT = re.compile(rf"^(w|t|u)_(\w+) = ({NUMBER})$")
 FIGURES = ("dnl_max_lsb", "dnl_min_lsb", "inl_max_lsb", "inl_min_lsb", "rdac_step_min", "rdac_step_max",
            "parasitic_ratio")
 
@@ -117,21 +118,25 @@ def deck(header, netlist, ports, plan, vdd):
                 control += [f"let w_{net.lower()}_{TOP[top_side].lower()} = real(v({TOP[top_side]}))",
                             f"print w_{net.lower()}_{TOP[top_side].lower()}"]
             control.append(f"alter @{source(net)}[acmag] = 0")
-    for side in SIDES:
-        control.append(f"alter rdrive_{LSB[side].lower()} {OPEN}")
-    for tap in range(1, rdac_taps.SEGMENTS):
-        chosen = {"P": tap, "N": rdac_taps.SEGMENTS - tap}
-        on, off = [], []
-        for side, side_tap in chosen.items():
-            high, low = plan[(side, side_tap)]
-            on += [f"alter {source(pin)} dc = {vdd:g}" for pin in high]
-            on += [f"alter {source(pin)} dc = 0" for pin in low]
-            off += [f"alter {source(pin)} dc = 0" for pin in high]
-            off += [f"alter {source(pin)} dc = {vdd:g}" for pin in low]
-        control += on + ["op"]
-        for side, side_tap in chosen.items():
-            control += [f"let t_{side.lower()}{side_tap} = v({LSB[side]})", f"print t_{side.lower()}{side_tap}"]
-        control += off
+
+    # TAPS, OPEN OUTPUTS THEN LOADED TO 0 V
+    for prefix, resistance, level in (("t", OPEN, vcm), ("u", LOAD, 0)):
+        for side in SIDES:
+            control += [f"alter rdrive_{LSB[side].lower()} {resistance}", f"alter {source(LSB[side])} dc = {level:g}"]
+        for tap in range(1, rdac_taps.SEGMENTS):
+            chosen = {"P": tap, "N": rdac_taps.SEGMENTS - tap}
+            on, off = [], []
+            for side, side_tap in chosen.items():
+                high, low = plan[(side, side_tap)]
+                on += [f"alter {source(pin)} dc = {vdd:g}" for pin in high]
+                on += [f"alter {source(pin)} dc = 0" for pin in low]
+                off += [f"alter {source(pin)} dc = 0" for pin in high]
+                off += [f"alter {source(pin)} dc = {vdd:g}" for pin in low]
+            control += on + ["op"]
+            for side, side_tap in chosen.items():
+                name = f"{prefix}_{side.lower()}{side_tap}"
+                control += [f"let {name} = v({LSB[side]})", f"print {name}"]
+            control += off
     control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
@@ -143,7 +148,7 @@ def parse(log):
     values = {}
     for line in log.splitlines():
         text = line.strip()
-        if re.match(r"^[wt]_\w+ =", text):
+        if re.match(r"^[wtu]_\w+ =", text):
             match = RESULT.match(text)
             if not match:
                 raise BenchError(f"unparsed result line: {text!r}")
@@ -156,27 +161,30 @@ def parse(log):
     return values
 
 
-def assemble(values):
-    """Differential weights, each side's own top-plate weights and the tap voltages."""
+def assemble(values, vdd):
+    """Differential weights and tap voltages; a tap whose output follows the load is not connected."""
     def take(key):
         if key not in values:
             raise BenchError(f"ngspice printed no {key}")
         return values[key]
 
-    weights, single = {side: {} for side in SIDES}, {side: {} for side in SIDES}
+    weights = {side: {} for side in SIDES}
     for side in SIDES:
         other = next(name for name in SIDES if name != side)
         for group in GROUPS:
             net = bottom(side, group).lower()
-            own = take(f"w_{net}_{TOP[side].lower()}")
-            cross = take(f"w_{net}_{TOP[other].lower()}")
-            weights[side][group] = own - cross
-            single[side][group] = own
+            weights[side][group] = take(f"w_{net}_{TOP[side].lower()}") - take(f"w_{net}_{TOP[other].lower()}")
     taps = {side: {} for side in SIDES}
+    limit = vdd / rdac_taps.SEGMENTS / 4
     for tap in range(1, rdac_taps.SEGMENTS):
         for side in SIDES:
-            taps[side][tap] = take(f"t_{side.lower()}{tap}")
-    return weights, single, taps
+            value = take(f"t_{side.lower()}{tap}")
+            loaded = take(f"u_{side.lower()}{tap}")
+            if abs(value - loaded) > limit:
+                raise BenchError(f"tap {tap} does not reach {LSB[side]}: {value:.4g} V open, "
+                                 f"{loaded:.4g} V with the output loaded to 0 V")
+            taps[side][tap] = value
+    return weights, taps
 
 
 def run(header, netlist, folder, vdd):
@@ -190,11 +198,11 @@ def run(header, netlist, folder, vdd):
     (folder / "linearity.out").write_text(log)
     if done.returncode != 0:
         raise BenchError(f"ngspice exited with {done.returncode}; see {folder / 'linearity.out'}")
-    weights, single, taps = assemble(parse(log))
+    weights, taps = assemble(parse(log), vdd)
     result = figures(weights, taps, vdd)
-    result["parasitic_ratio"] = max(parasitic_ratio(single[side]) for side in SIDES)
+    result["parasitic_ratio"] = parasitic_ratio(weights)
     (folder / "linearity.json").write_text(json.dumps(
-        {"weights": weights, "top_weights": single, "taps": taps, "figures": result}, indent=1, default=float))
+        {"weights": weights, "taps": taps, "figures": result}, indent=1, default=float))
     return result
 
 

@@ -1,6 +1,5 @@
 import argparse
 import json
-import re
 import sys
 import tomllib
 from pathlib import Path
@@ -8,10 +7,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).parent))
 from pins import GROUPS, SIDES, TOP, cdac_groups  # noqa: E402
 
-MIM = "sky130_fd_pr__cap_mim_m3_2"
-DEVICES = (MIM, "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__res_high_po_1p41")
-UNITS = {"f": 1e-15, "p": 1e-12, "a": 1e-18, "": 1.0}
-CAPACITANCE = re.compile(r"^(\d+(?:\.\d*)?(?:e[-+]?\d+)?)([fpa]?)$", re.I)
+from domino import extracted  # noqa: E402
+from domino.extracted import ExtractedError  # noqa: E402
+
+DEVICES = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__res_high_po_1p41")
 CORNER_CAP = {"tt": "nom", "slow_hot": "high", "fast_cold": "low"}
 
 
@@ -23,50 +22,52 @@ class ReportError(ValueError):
 
 def read_netlist(path):
     """Capacitors by net pair, and the top and bottom net of every MIM unit."""
-    path = Path(path)
-    if not path.is_file():
-        raise ReportError(f"no extracted netlist at {path}")
-    wiring, units = {}, []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words or words[0].startswith(("*", ".", "+")):
-            continue
-        kind = words[0][0].upper()
-        if kind == "C" and len(words) == 4:
-            match = CAPACITANCE.match(words[3])
-            if not match:
-                raise ReportError(f"{path}:{number}: unparsed capacitance {words[3]!r}")
-            pair = tuple(sorted(words[1:3]))
-            wiring[pair] = wiring.get(pair, 0.0) + float(match.group(1)) * UNITS[match.group(2).lower()]
-        elif kind == "X" and any(device in words for device in DEVICES):
-            if MIM in words:
-                units.append((words[1], words[2]))
-        elif kind == "R" and len(words) == 4:
-            continue
-        else:
-            raise ReportError(f"{path}:{number}: unparsed line: {line.strip()}")
-    return wiring, units
+    try:
+        return extracted.read(path, DEVICES)
+    except (ExtractedError, FileNotFoundError) as error:
+        raise ReportError(str(error)) from None
 
 
 def top_plate(wiring, units, side, c_unit):
-    """Array capacitance and parasitic of one top plate, in F, from the extracted netlist.
+    """Array capacitance, parasitic to other nets and coupling to the other top plate of one side, in F.
 
     Wiring from the top plate to a bottom plate moves with that plate, so it counts as array.
     """
     top = TOP[side]
+    other_top = next(TOP[name] for name in SIDES if name != side)
     bottoms = {cdac_groups.bottom_net(side, group) for group in GROUPS}
     count = sum(1 for unit_top, bottom in units if unit_top == top and bottom in bottoms)
     touching = {pair: value for pair, value in wiring.items() if top in pair}
     if not count or not touching:
         raise ReportError(f"no top-plate net {top} in the extracted netlist")
-    array, parasitic = count * c_unit, 0.0
+    array, parasitic, coupling = count * c_unit, 0.0, 0.0
     for pair, value in touching.items():
         other = pair[1] if pair[0] == top else pair[0]
         if other in bottoms:
             array += value
+        elif other == other_top:
+            coupling += value
         else:
             parasitic += value
-    return {"units": count, "array": array, "parasitic": parasitic, "ratio": parasitic / array}
+    return {"units": count, "array": array, "parasitic": parasitic, "coupling": coupling}
+
+
+def differential_ratio(p, n):
+    """Cp / C that the differential full scale sees, from both top plates and the coupling between them.
+
+    Driving all of one side's bottom plates moves the differential top-plate voltage by
+    C (C' + Cp') / ((C + Cp + Cx)(C' + Cp' + Cx) - Cx^2), primes for the other side; the full scale
+    is the mean of the two sides' sums.
+    """
+    cx = p["coupling"]
+    if abs(cx - n["coupling"]) > 1e-21:
+        raise ReportError(f"the coupling between the top plates reads {cx:g} F and {n['coupling']:g} F")
+    total_p = p["array"] + p["parasitic"] + cx
+    total_n = n["array"] + n["parasitic"] + cx
+    determinant = total_p * total_n - cx * cx
+    sum_p = p["array"] * (n["array"] + n["parasitic"]) / determinant
+    sum_n = n["array"] * (p["array"] + p["parasitic"]) / determinant
+    return 2 / (sum_p + sum_n) - 1
 
 
 # BENCH RUNS
@@ -144,16 +145,20 @@ def render(corners, samples, extracted, c_units, sigma_unit, long_samples=None, 
         lines += ["", f"`make long` runs the same bench with {len(long_samples)} samples, outside CI.", ""]
         lines += worst_table(long_samples, corners["tt"])
     lines += ["", "## Top-plate parasitic", "",
-              "The bench takes Cp / C as 1 / (sum of one side's eight weights) - 1. The second calculation "
-              "sums the extracted capacitance on each top plate: C is the MIM units at the corner's model "
-              "value plus the wiring to the bottom plates, and Cp is all other capacitance on the top plate.", "",
-              "| Corner | Bench, worse side | Extracted sum, P | Extracted sum, N | Bench over sum |",
-              "|---|---|---|---|---|"]
+              "The bench takes Cp / C as 2 / (sum of both sides' differential weights) - 1, which is how much "
+              "the differential full scale shrinks. The second calculation sums the extracted capacitance "
+              "on each top plate: C is the MIM units at the corner's model value plus the wiring to the "
+              "bottom plates, Cp is the capacitance to every other net but the other top plate, and the "
+              "capacitance between the two top plates enters the full scale as it does in the circuit.", "",
+              "| Corner | Bench | Extracted sum | Bench over sum | Cp, P and N (fF) | Between the top plates (fF) |",
+              "|---|---|---|---|---|---|"]
     for corner in CORNER_CAP:
         bench = corners[corner]["figures"]["parasitic_ratio"]
-        sums = {side: top_plate(*extracted, side, c_units[corner])["ratio"] for side in SIDES}
-        lines.append(f"| {corner} | {100 * bench:.3f} % | {100 * sums['P']:.3f} % | {100 * sums['N']:.3f} % "
-                     f"| {bench / max(sums.values()):.4f} |")
+        plates = {side: top_plate(*extracted, side, c_units[corner]) for side in SIDES}
+        ratio = differential_ratio(plates["P"], plates["N"])
+        lines.append(f"| {corner} | {100 * bench:.3f} % | {100 * ratio:.3f} % | {bench / ratio:.4f} "
+                     f"| {1e15 * plates['P']['parasitic']:.1f}, {1e15 * plates['N']['parasitic']:.1f} "
+                     f"| {1e15 * plates['P']['coupling']:.2f} |")
     if crossings:
         lines += ["", "## Crossing corners", "",
                   "`make crossings` runs the bench once, without mismatch, at the corners of the range that "

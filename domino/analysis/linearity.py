@@ -217,19 +217,26 @@ def linearity(edges):
     return Linearity(dnl, inl, lsb)
 
 
-def tap_steps(taps):
-    """The 30 steps from tap 1 to tap 31 of one output over their mean."""
-    volts = _output("output", taps)[1:SEGMENTS]
-    mean = (volts[-1] - volts[0]) / (len(volts) - 1)
-    if not mean > 0:
-        raise LinearityError(f"tap 31 at {volts[-1]:g} V is not above tap 1 at {volts[0]:g} V")
-    return np.diff(volts) / mean
+def tap_steps(taps, vt):
+    """The 32 steps of one output from VREFN (0 V) through taps 1 to 31 to VREFP (vt), over vt / 32.
+
+    The end steps hold the power-down switches, and a short there moves every tap as much as a
+    short inside the string does.
+    """
+    vt = _reference(vt)
+    volts = _output("output", taps, vt)
+    volts[SEGMENTS] = vt
+    return np.diff(volts) / (vt / SEGMENTS)
 
 
-def parasitic_ratio(top_weights):
-    """Top-plate parasitic over the array capacitance, from one side's eight weights."""
-    side = _side("side", top_weights)
-    return 1 / sum(side.values()) - 1
+def parasitic_ratio(weights):
+    """Top-plate parasitic over the array capacitance, from both sides' differential weights.
+
+    The differential full scale is vt times the mean of the two sides' weight sums, so a
+    capacitance between the top plates counts twice, as it does in the full scale.
+    """
+    weights = _weights(weights)
+    return 2 / sum(sum(side.values()) for side in weights.values()) - 1
 
 
 # FIGURES
@@ -257,11 +264,11 @@ def figures(weights, taps, vt):
 
     # STRING STEPS
     # Both outputs are searched as one list, P first, so a tie goes to P.
-    steps = np.concatenate([tap_steps({tap: outputs[side][tap] for tap in TAPS}) for side in SIDES])
-    per_side = len(TAPS) - 1
+    steps = np.concatenate([tap_steps({tap: outputs[side][tap] for tap in TAPS}, vt) for side in SIDES])
+    per_side = SEGMENTS
     for name, pick in (("min", np.min), ("max", np.max)):
         value, index = _extreme(steps, 0, pick)
         found[f"rdac_step_{name}"] = value
         found[f"rdac_step_{name}_output"] = SIDES[index // per_side]
-        found[f"rdac_step_{name}_tap"] = 1 + index % per_side  # step from this tap to the next
+        found[f"rdac_step_{name}_tap"] = index % per_side  # step from this tap to the next, 0 is VREFN
     return found

@@ -33,7 +33,7 @@ The first form of the analog part (sar_analog) places the rdac below the middle 
 | VREFP, VREFN, EN, EN_B, SP<t>, SN<t>, SPB<t>, SNB<t>, VDDA | as on the rdac |
 | VSS | the outer ring, the cdac's shields and ground bus, the rdac's rings |
 
-The static linearity of the hybrid DAC is found by the linearity bench on the extracted sar_analog. It drives one bottom plate at a time with a 1 kHz AC source and reads both top plates, which gives every group's weight on the differential top-plate voltage, parasitics included. It then selects each tap on both outputs (tap k on P with tap 32 - k on N) and reads the LSB bottom plates at the operating point. The behavioural SAR loop (domino.analysis.linearity) takes these weights and tap voltages through VCM-based switching (bit 11 is the sign of the held input, each of the next seven decisions moves one group from VCM to VT on one side and to VB on the other, and the last four move the LSB capacitors by 8, 4, 2 and 1 taps) and finds the transition of every one of the 4096 codes, from which DNL and INL follow with the end-point fit. The tap steps and Cp / C come from the same run. Cp / C is 1 / (sum of one side's weights) - 1, and doc/sar_analog.md compares it with the sum of the extracted top-plate capacitances.
+The static linearity of the hybrid DAC is found by the linearity bench on the extracted sar_analog. It drives one bottom plate at a time with a 1 kHz AC source and reads both top plates, which gives every group's weight on the differential top-plate voltage, parasitics included. It then selects each tap on both outputs (tap k on P with tap 32 - k on N) and reads the LSB bottom plates at the operating point, once with the outputs open and once loaded to 0 V through 1 GOhm, so that a tap switch that never closes stops the bench. The behavioural SAR loop (domino.analysis.linearity) takes these weights and tap voltages through VCM-based switching (bit 11 is the sign of the held input, each of the next seven decisions moves one group from VCM to VT on one side and to VB on the other, and the last four move the LSB capacitors by 8, 4, 2 and 1 taps) and finds the transition of every one of the 4096 codes, from which DNL and INL follow with the end-point fit. The tap steps run from VREFN through taps 1 to 31 to VREFP, each over VT / 32, so the power-down switches are in the end steps. Cp / C is 2 / (sum of both sides' weights) - 1, the amount by which the differential full scale shrinks, and doc/sar_analog.md compares it with the sum of the extracted top-plate capacitances.
 
 ## Use
 
@@ -42,7 +42,7 @@ make          # venv, sizing, netlists and layouts of every cell
 make test     # make, then pytest, then signoff run, then the open items
 ```
 
-`make` needs python3 (3.11 or newer), rsync and `PDK_ROOT` pointing at the folder that holds sky130A. It installs the project and its Python packages into `.venv`. laygo2 0.6.9 comes from PyPI and imports NumPy, PyYAML and matplotlib without declaring them, so pyproject.toml lists all three. `make lock` copies the locked specification from the shared folder, and `make bench` times the cdac generation. `make long` runs the linearity bench with 200 mismatch samples outside CI.
+`make` needs python3 (3.11 or newer), rsync and `PDK_ROOT` pointing at the folder that holds sky130A. It installs the project and its Python packages into `.venv`. laygo2 0.6.9 comes from PyPI and imports NumPy, PyYAML and matplotlib without declaring them, so pyproject.toml lists all three. `make lock` copies the locked specification from the shared folder, and `make bench` times the cdac generation. `make long` runs the linearity bench with 200 mismatch samples outside CI, `make crossings` runs it at the corners of the specification's range that the three sign-off corners leave out, and `make sar_analog-report` writes doc/sar_analog.md from the last runs.
 
 ## Sign-off
 
@@ -52,6 +52,7 @@ The project needs the machine's `signoff` command, with Magic, Netgen, KLayout a
 |---|---|
 | signoff/sar_core.toml | the cells of the core, their rows and faults; includes the locked signoff/sar_core.limits.toml |
 | signoff/pending | what is not built or not met yet, one row each |
+| signoff/crossings.toml | the crossing corners (ss at -40 C and ff at 125 C at 1.62 V, ss and ff against low and high passives), run outside CI |
 
 ## Layout
 
@@ -98,11 +99,11 @@ The figures below come from `make test` on this machine.
 | string current on, off | 16.6 to 28.8 uA, at most 0.83 nA | same run |
 | fault rdac_taps_shorted | caught by LVS | same run |
 | sar_analog DRC, LVS, extraction | pass, 38149 um2 | `signoff run signoff/sar_core.toml` |
-| linearity, worst of 40 samples at tt | DNL +0.32 and -0.50 LSB, INL +0.60 and -0.60 LSB, tap steps 0.981 to 1.021 of VT / 32 | same run, doc/sar_analog.md |
+| linearity, worst of 40 samples at tt | DNL +0.32 and -0.50 LSB, INL +0.60 and -0.60 LSB, tap steps 0.980 to 1.024 of VT / 32 | same run, doc/sar_analog.md |
 | linearity, nominal tt | DNL +0.13 and -0.15 LSB, INL +0.29 and -0.29 LSB | same run |
-| linearity, worst of 200 samples at tt | DNL +0.32 and -0.50 LSB, INL +0.62 and -0.62 LSB, tap steps 0.978 to 1.028 | `make long` |
+| linearity, worst of 200 samples at tt | DNL +0.32 and -0.50 LSB, INL +0.62 and -0.62 LSB, tap steps 0.978 to 1.036 | `make long` |
 | parasitic_ratio | 2.99 % at tt, 2.58 % at slow_hot, 3.50 % at fast_cold (row 5 %) | `signoff run signoff/sar_core.toml` |
-| linearity at the crossing corners | DNL within +0.18 and -0.17 LSB, tap steps 0.990 to 1.003 | `make crossings`, doc/sar_analog.md |
+| linearity at the crossing corners | DNL within +0.18 and -0.17 LSB, tap steps 0.987 to 1.043 | `make crossings`, doc/sar_analog.md |
 | faults msb_unit_deleted, rdac_taps_shorted_design | caught by spec:dnl_min (-1 LSB) and spec:rdac_step_min (0 of VT / 32) | `signoff run signoff/sar_core.toml` |
 
 The extracted wiring from the top plate to each group is within 2.7 % per unit across the groups (doc/cdac.md). At the major carry it leaves a systematic error of -0.08 LSB on each side, about -0.16 LSB differential. The linearity bench finds -0.150 LSB at code 2047 on the nominal extracted sar_analog, which mismatch adds to. We tried cutting each bottom plate back to 0.14 um above its capacitor, so that the last row sits clear of the joiner bar. The per-unit spread fell to 1.1 %, but the carry error grew to -0.11 LSB a side and Cp/C rose from 2.99 % to 3.04 % (same signoff run and report), so the plates stay as drawn.

@@ -12,8 +12,8 @@ The linearity bench drives each group's bottom plate of the extracted sar_analog
 | dnl_min_lsb | -0.496 | 13 | -0.150 |
 | inl_max_lsb | +0.596 | 25 | +0.290 |
 | inl_min_lsb | -0.596 | 25 | -0.290 |
-| rdac_step_min | +0.981 | 32 | +1.000 |
-| rdac_step_max | +1.021 | 4 | +1.000 |
+| rdac_step_min | +0.980 | 3 | +0.999 |
+| rdac_step_max | +1.024 | 35 | +1.014 |
 
 `make long` runs the same bench with 200 samples, outside CI.
 
@@ -23,18 +23,18 @@ The linearity bench drives each group's bottom plate of the extracted sar_analog
 | dnl_min_lsb | -0.496 | 108 | -0.150 |
 | inl_max_lsb | +0.616 | 103 | +0.290 |
 | inl_min_lsb | -0.616 | 103 | -0.290 |
-| rdac_step_min | +0.978 | 80 | +1.000 |
-| rdac_step_max | +1.028 | 65 | +1.000 |
+| rdac_step_min | +0.978 | 80 | +0.999 |
+| rdac_step_max | +1.036 | 96 | +1.014 |
 
 ## Top-plate parasitic
 
-The bench takes Cp / C as 1 / (sum of one side's eight weights) - 1. The second calculation sums the extracted capacitance on each top plate: C is the MIM units at the corner's model value plus the wiring to the bottom plates, and Cp is all other capacitance on the top plate.
+The bench takes Cp / C as 2 / (sum of both sides' differential weights) - 1, which is how much the differential full scale shrinks. The second calculation sums the extracted capacitance on each top plate: C is the MIM units at the corner's model value plus the wiring to the bottom plates, Cp is the capacitance to every other net but the other top plate, and the capacitance between the two top plates enters the full scale as it does in the circuit.
 
-| Corner | Bench, worse side | Extracted sum, P | Extracted sum, N | Bench over sum |
-|---|---|---|---|---|
-| tt | 2.991 % | 2.991 % | 2.991 % | 1.0000 |
-| slow_hot | 2.577 % | 2.577 % | 2.577 % | 1.0000 |
-| fast_cold | 3.497 % | 3.497 % | 3.497 % | 1.0000 |
+| Corner | Bench | Extracted sum | Bench over sum | Cp, P and N (fF) | Between the top plates (fF) |
+|---|---|---|---|---|---|
+| tt | 2.991 % | 2.991 % | 1.0000 | 136.9, 136.9 | 0.00 |
+| slow_hot | 2.577 % | 2.577 % | 1.0000 | 136.9, 136.9 | 0.00 |
+| fast_cold | 3.497 % | 3.497 % | 1.0000 | 136.9, 136.9 | 0.00 |
 
 ## Crossing corners
 
@@ -42,11 +42,11 @@ The bench takes Cp / C as 1 / (sum of one side's eight weights) - 1. The second 
 
 | Corner | Devices, supply, temperature, passives | DNL max | DNL min | INL max | INL min | Tap step min | Tap step max | Cp / C |
 |---|---|---|---|---|---|---|---|---|
-| ff_high_passives | ff, 1.98 V, -40 C, high passives | +0.112 | -0.132 | +0.249 | -0.249 | 1.0000 | 1.0000 | 2.577 % |
-| ff_hot_low_vdd | ff, 1.62 V, 125 C, low passives | +0.179 | -0.151 | +0.348 | -0.348 | 0.9895 | 1.0034 | 3.497 % |
-| ss_cold | ss, 1.62 V, -40 C, high passives | +0.117 | -0.127 | +0.251 | -0.251 | 0.9999 | 1.0001 | 2.577 % |
-| ss_low_passives | ss, 1.62 V, 125 C, low passives | +0.162 | -0.169 | +0.341 | -0.341 | 0.9993 | 1.0003 | 3.497 % |
-| tt | tt, 1.8 V, 27 C, typical passives | +0.133 | -0.150 | +0.290 | -0.290 | 1.0000 | 1.0000 | 2.991 % |
+| ff_high_passives | ff, 1.98 V, -40 C, high passives | +0.112 | -0.132 | +0.249 | -0.249 | 0.9994 | 1.0085 | 2.577 % |
+| ff_hot_low_vdd | ff, 1.62 V, 125 C, low passives | +0.179 | -0.151 | +0.348 | -0.348 | 0.9869 | 1.0426 | 3.497 % |
+| ss_cold | ss, 1.62 V, -40 C, high passives | +0.117 | -0.127 | +0.251 | -0.251 | 0.9990 | 1.0141 | 2.577 % |
+| ss_low_passives | ss, 1.62 V, 125 C, low passives | +0.162 | -0.169 | +0.341 | -0.341 | 0.9979 | 1.0249 | 3.497 % |
+| tt | tt, 1.8 V, 27 C, typical passives | +0.133 | -0.150 | +0.290 | -0.290 | 0.9991 | 1.0140 | 2.991 % |
 
 ## Group weights at nominal tt
 
