@@ -140,3 +140,12 @@ def test_command_prints_no_figure_on_a_bad_netlist(tmp_path):
     assert done.returncode != 0
     assert "no pin BP0" in done.stderr
     assert "=" not in done.stdout
+
+
+def test_relative_paths_are_read_from_the_caller_folder(tmp_path, monkeypatch):
+    (tmp_path / "cell.spice").write_text(ideal_cell())
+    (tmp_path / "header.spice").write_text("* no models\n")
+    (tmp_path / "run").mkdir()
+    monkeypatch.chdir(tmp_path)
+    result = bench.run("header.spice", "cell.spice", "run", 1.8)
+    assert abs(result["dnl_min_lsb"]) < 1e-6

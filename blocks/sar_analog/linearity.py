@@ -188,8 +188,8 @@ def assemble(values, vdd):
 
 
 def run(header, netlist, folder, vdd):
-    folder = Path(folder)
-    ports = subckt_ports(Path(netlist).read_text())
+    folder, header, netlist = Path(folder), Path(header).resolve(), Path(netlist).resolve()
+    ports = subckt_ports(netlist.read_text())
     plan = select_plan(ports)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "linearity.sp").write_text(deck(header, netlist, ports, plan, vdd))

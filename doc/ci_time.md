@@ -6,7 +6,11 @@ We record the seconds of each signoff check from build/signoff/sar_core/report.j
 |---|---|---|---|---|---|---|---|---|---|
 | cdac foundation | cdac | 8 | 0.1 s | 3.5 s | 0.7 s | 0.7 s | 0.0 s (no bench yet) | 6.2 s (grid_spacing_cut) | 33 s |
 | resistor DAC | cdac, rdac | 2 (`taskset -c 0,1`) | 0.1 s | 6.0 s | 2.2 s | 2.0 s | 81.4 s (rdac_settle) | 11.6 s (grid_spacing_cut, rdac_taps_shorted) | 2 min 45 s |
+| hybrid DAC linearity | cdac, rdac, sar_analog | 2 (`taskset -c 0,1`) | 0.0 s | 10.8 s | 3.7 s | 3.5 s | 226.5 s (rdac_settle, linearity) | 288.3 s (grid_spacing_cut, rdac_taps_shorted, msb_unit_deleted, rdac_taps_shorted_design) | 10 min 8 s |
 
 The CI wall time includes creating the venv and installing the Python packages. The faults check rebuilds the cell a fault touches in a copy of the project and runs DRC, LVS and extraction on it again.
 
 The rdac checks add about 4.5 s to drc, 2 s to lvs and 2 s to pex. rdac_settle runs 9 times (three corners at -40 C, 27 C and 125 C), each a 680 ns transient of the extracted rdac with its load, about 18 CPU-seconds a run. `make rdac-mismatch` (20 samples at slow_hot, -40 C) runs outside CI and took 53 s on 8 cores with the 470 ns bench. `make sizing` now also runs ngspice for the switch tables, about 13 s of wall time, and pytest takes 22 to 35 s on 2 cores.
+
+The linearity bench runs 43 times in the spec check (40 mismatch samples at tt and one run at each corner). A run is one ngspice process of the extracted sar_analog with 16 AC analyses and 62 operating points, and takes 6.6 s on one core (measured with `taskset -c 3` on this machine), so the 43 runs cost 4.7 CPU-minutes. msb_unit_deleted and rdac_taps_shorted_design each rebuild the cell they touch and sar_analog, extract it again and rerun the 40 samples. The faults check shares the two cores between the four faults, so the two linearity faults set its length. `make long` (200 samples) took 2 min 30 s on 8 cores and runs outside CI.
+
