@@ -110,4 +110,4 @@ The extracted wiring from the top plate to each group is within 2.7 % per unit a
 
 The rdac_settle bench steps at most 100 ps. A first version stepped at most 10 ps and took eight times the CPU time. On an earlier sizing of the switches both versions were run on the same extracted rdac, and the worst figures agreed within 0.3 ns (34.59 ns and 34.59 ns for the 8-tap moves, 30.82 ns and 30.52 ns for the one-tap moves).
 
-The rdac meets its rows at every corner and temperature, but it is not yet fit for the converter at ss, 1.62 V, -40 C. The window that the control timing leaves a tap move is 34.25 ns rather than the rows' 42 ns, a four-tap move already takes 42.2 ns there, and with the kit's mismatch the one-tap move onto tap 15 missed 42 ns in 8 of 20 samples (`make rdac-mismatch`, outside CI). These are findings RD1 to RD3 in doc/design_review.rst, open until the switches near VCM are gate-boosted or the tap controls leave earlier.
+The rdac meets its rows at every corner and temperature, but it is not yet fit for the converter at ss, 1.62 V, -40 C. The window that the control timing leaves a tap move is 34.25 ns rather than the rows' 42 ns, a four-tap move already takes 42.2 ns there, and with the kit's mismatch the one-tap move onto tap 15 missed 42 ns in 8 of 20 samples (`make rdac-mismatch`, outside CI). These are findings RD1 to RD3 in doc/design_review.rst, open until the switches near VCM are gate-boosted or the tap controls leave earlier. The rdac_settle bench also loads each output with 20 fF of wiring, where the extracted sar_analog gives about 36 fF besides the rdac's own outputs. With that load the one-tap move onto tap 15 takes 42.0 ns at slow_hot, -40 C, on its row's limit (RD5, from a scratch run of the same deck).
