@@ -49,7 +49,7 @@ First review
      - CI was budgeted by CPU over 8 cores, but the faults check runs last, and binary tap trees would hold 248 transistors.
      - serious
      - Budget by wall time on the critical path, FFT in segments, one-hot tap switches, seconds of each check recorded in doc/ci_time.md.
-     - doc/ci_time.md, with each landing's checks. The rdac holds 72 transistors (one-hot single devices: nfets on taps 1 to 15, transmission gates on 16 to 19, pfets on 20 to 31, for both outputs, and two power-down switches), counted by LVS in ``signoff run signoff/sar_core.toml`` (106 devices with the 34 resistors). The first landing with sar_analog took 10 min 8 s of wall time on 2 cores (``taskset -c 0,1 bash .ci/run``), with 227 s of spec and 288 s of faults (doc/ci_time.md).
+     - doc/ci_time.md, with each landing's checks. The rdac holds 72 transistors (one-hot single devices: nfets on taps 1 to 15, transmission gates on 16 to 19, pfets on 20 to 31, for both outputs, and two power-down switches), counted by LVS in ``signoff run signoff/sar_core.toml`` (106 devices with the 34 resistors). The first landing with sar_analog took 10 min 19 s of wall time on 2 cores (``taskset -c 0,1 bash .ci/run``), with 234 s of spec and 292 s of faults (doc/ci_time.md).
    * - R8
      - Bit-exact codes from two models disagree often on DC inputs near edges, and zero-delay RTL moves the sampling instant.
      - moderate

@@ -6,7 +6,7 @@ We record the seconds of each signoff check from build/signoff/sar_core/report.j
 |---|---|---|---|---|---|---|---|---|---|
 | cdac foundation | cdac | 8 | 0.1 s | 3.5 s | 0.7 s | 0.7 s | 0.0 s (no bench yet) | 6.2 s (grid_spacing_cut) | 33 s |
 | resistor DAC | cdac, rdac | 2 (`taskset -c 0,1`) | 0.1 s | 6.0 s | 2.2 s | 2.0 s | 81.4 s (rdac_settle) | 11.6 s (grid_spacing_cut, rdac_taps_shorted) | 2 min 45 s |
-| hybrid DAC linearity | cdac, rdac, sar_analog | 2 (`taskset -c 0,1`) | 0.0 s | 10.8 s | 3.7 s | 3.5 s | 226.5 s (rdac_settle, linearity) | 288.3 s (grid_spacing_cut, rdac_taps_shorted, msb_unit_deleted, rdac_taps_shorted_design) | 10 min 8 s |
+| hybrid DAC linearity | cdac, rdac, sar_analog | 2 (`taskset -c 0,1`) | 0.2 s | 8.0 s | 9.2 s | 9.2 s | 234.0 s (rdac_settle, linearity) | 292.0 s (grid_spacing_cut, rdac_taps_shorted, msb_unit_deleted, rdac_taps_shorted_design) | 10 min 19 s |
 
 The CI wall time includes creating the venv and installing the Python packages. The faults check rebuilds the cell a fault touches in a copy of the project and runs DRC, LVS and extraction on it again.
 
