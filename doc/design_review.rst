@@ -208,4 +208,4 @@ One fresh reviewer read the plan, the earlier reviews and the first sar_analog w
      - The target keeps signoff's exit status and copies the run to build/long/linearity, which the report reads.
      - ``make long``, ``make sar_analog-report``.
 
-Lesser remarks taken in: the architecture note says that taps 1 to 31 are reached, but the loop never selects tap 16, which only parks the string while it is off; the one-unit-missing case of the work order lands at mid-scale (R12 above).
+Lesser remarks taken in: the architecture note (SAR core and primitive library, section Converter) says that taps 1 to 31 are reached, but the loop never selects tap 16, which only parks the string while it is off; the one-unit-missing case of the work order lands at mid-scale (R12 above).
