@@ -50,3 +50,19 @@ def read(path, devices=()):
         else:
             raise ExtractedError(f"{path}:{number}: unparsed line: {line.strip()}")
     return wiring, units
+
+
+def plate(wiring, units, net):
+    """Capacitance from one net to each other net, in F, and the net's MIM units counted by bottom net."""
+    others = {}
+    for pair, value in wiring.items():
+        if net in pair:
+            other = pair[1] if pair[0] == net else pair[0]
+            others[other] = others.get(other, 0.0) + value
+    counts = {}
+    for top, bottom in units:
+        if top == net:
+            counts[bottom] = counts.get(bottom, 0) + 1
+    if not others or not counts:
+        raise ExtractedError(f"no top-plate net {net} in the extracted netlist")
+    return others, counts

@@ -108,6 +108,14 @@ def _names():
     return {number: key for key, number in layer_map().items()}
 
 
+def cell_box(path):
+    """Bounding box of a GDS file's top cell, [[x0, y0], [x1, y1]] in nm."""
+    layout = kdb.Layout()
+    layout.read(str(path))
+    box = layout.top_cell().bbox()
+    return [[box.left, box.bottom], [box.right, box.top]]
+
+
 def read_pins(path):
     """Pin boxes of a GDS file's top cell by net: (layer name, [[x0, y0], [x1, y1]]) in nm."""
     layout = kdb.Layout()

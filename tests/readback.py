@@ -115,10 +115,10 @@ def _extract(layout, cell, indices):
     return l2n, regions
 
 
-def _names(layout, cell, l2n, regions):
-    """Net names from the text labels, keyed by cluster id; a net with two names is a short."""
-    labels = {}
-    for metal, spec in LABELS.items():
+def label_sets(layout, cell, l2n, regions, labels):
+    """Text labels on each net, keyed by cluster id; a label off its metal is an error."""
+    found = {}
+    for metal, spec in labels.items():
         index = _layer(layout, cell, spec, f"{metal} label", required=False)
         if index is None:
             continue
@@ -128,13 +128,22 @@ def _names(layout, cell, l2n, regions):
             net = l2n.probe_net(regions[metal], shape.text.trans.disp)
             if net is None:
                 raise ReadbackError(f"label {shape.text.string} is off {metal}")
-            labels.setdefault(net.cluster_id, set()).add(shape.text.string)
-    if not labels:
+            found.setdefault(net.cluster_id, set()).add(shape.text.string)
+    if not found:
         raise ReadbackError(f"no net labels in {cell.name}")
+    return found
 
-    names = {cluster: "+".join(sorted(texts)) for cluster, texts in labels.items()}
+
+def unique_names(names):
+    """Refuses one name on two separate nets."""
     seen = {}
     for cluster, name in names.items():
         if seen.setdefault(name, cluster) != cluster:
             raise ReadbackError(f"label {name} sits on two separate nets")
     return names
+
+
+def _names(layout, cell, l2n, regions):
+    """Net names from the text labels, keyed by cluster id; a net with two names is a short."""
+    labels = label_sets(layout, cell, l2n, regions, LABELS)
+    return unique_names({cluster: "+".join(sorted(texts)) for cluster, texts in labels.items()})

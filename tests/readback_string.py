@@ -1,9 +1,8 @@
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as kdb
 
-from readback import ReadbackError, _open
+from readback import ReadbackError, _open, label_sets, unique_names
 
 LAYERS = {
     "poly": (66, 20),
@@ -117,28 +116,10 @@ def _region(layout, cell, index):
 
 
 def _names(layout, cell, l2n, regions):
-    """Net names from the text labels, keyed by cluster id; a net with two names is a short."""
-    labels = {}
-    for metal, spec in LABELS.items():
-        index = layout.find_layer(*spec)
-        if index is None:
-            continue
-        for shape in cell.shapes(index).each():
-            if not shape.is_text():
-                continue
-            net = l2n.probe_net(regions[metal], shape.text.trans.disp)
-            if net is None:
-                raise ReadbackError(f"label {shape.text.string} is off {metal}")
-            labels.setdefault(net.cluster_id, set()).add(shape.text.string)
-    if not labels:
-        raise ReadbackError(f"no net labels in {cell.name}")
+    """Net names from the text labels, keyed by cluster id; two names on one net are refused."""
     names = {}
-    for cluster, texts in labels.items():
+    for cluster, texts in label_sets(layout, cell, l2n, regions, LABELS).items():
         if len(texts) > 1:
             raise ReadbackError(f"labels {' and '.join(sorted(texts))} sit on one net")
         names[cluster] = texts.pop()
-    seen = {}
-    for cluster, name in names.items():
-        if seen.setdefault(name, cluster) != cluster:
-            raise ReadbackError(f"label {name} sits on two separate nets")
-    return names
+    return unique_names(names)

@@ -119,3 +119,14 @@ def test_stack_from_met1_to_met4_holds_every_cut_and_a_met3_pad():
 def test_stack_outside_met1_to_met4_is_refused(low, high):
     with pytest.raises(TechError, match="no via stack"):
         contacts.stack((0, 0), low, high)
+
+
+def test_drawn_rectangle_takes_its_corners_in_either_order():
+    import laygo2.object as lo
+
+    from domino.draw import rect
+
+    design = lo.Design(name="probe", libname="domino")
+    rect(design, [[400, 300], [100, 0]], "met1")
+    (shape,) = design.elements.values()
+    assert np.asarray(shape.xy).tolist() == [[100, 0], [400, 300]]

@@ -11,21 +11,9 @@ from domino import extracted  # noqa: E402
 
 def side_figures(wiring, devices, top):
     bottoms = {bottom_net(side, name) for side in SIDES for name, _count in GROUPS}
-    touching = {pair: value for pair, value in wiring.items() if top in pair}
-    if not touching or not any(device[0] == top for device in devices):
-        raise ValueError(f"no top-plate net {top} in the extracted netlist")
-    to_bottoms = {}
-    parasitic = 0.0
-    for pair, value in touching.items():
-        other = pair[0] if pair[1] == top else pair[1]
-        if other in bottoms:
-            to_bottoms[other] = value
-        else:
-            parasitic += value
-    units = {}
-    for device_top, bottom in devices:
-        if device_top == top:
-            units[bottom] = units.get(bottom, 0) + 1
+    others, units = extracted.plate(wiring, devices, top)
+    to_bottoms = {net: value for net, value in others.items() if net in bottoms}
+    parasitic = sum(value for net, value in others.items() if net not in bottoms)
     return parasitic, to_bottoms, units
 
 

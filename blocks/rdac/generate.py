@@ -11,9 +11,10 @@ sys.path.insert(0, str(Path(__file__).parent))
 from taps import OUTPUTS, SEGMENTS, select_pins, tap_kinds  # noqa: E402
 
 from domino import gds, tech  # noqa: E402
+from domino.draw import rect, via_stack  # noqa: E402
 from domino.primitives import guard_ring, mos, resistor_string  # noqa: E402
 from domino.primitives.cap_array import add_pins  # noqa: E402
-from domino.tech import TechError, contacts  # noqa: E402
+from domino.tech import TechError  # noqa: E402
 
 # ROUTING, nm
 TRACK_WIDTH = 230      # met1 jogs in the channel beside the string
@@ -63,15 +64,6 @@ class Edge:
     def box(self, x0, y0, x1, y1):
         ya, yb = sorted((self.y(y0), self.y(y1)))
         return [[int(min(x0, x1)), ya], [int(max(x0, x1)), yb]]
-
-
-def rect(design, box, layer):
-    design.append(lo.Rect(xy=np.array(box), layer=[layer, "drawing"]))
-
-
-def via_stack(design, x, y, low, high):
-    for shape in contacts.stack((x, y), low, high):
-        design.append(shape)
 
 
 # PLANNING

@@ -3,16 +3,16 @@ import json
 import sys
 from pathlib import Path
 
-import numpy as np
 import laygo2.object as lo
 
 sys.path.insert(0, str(Path(__file__).parent))
 from pins import LSB, OUTPUT, SIDES, cdac_groups  # noqa: E402
 
 from domino import gds  # noqa: E402
+from domino.draw import rect, via_stack  # noqa: E402
 from domino.primitives import cap_array, guard_ring  # noqa: E402
 from domino.primitives.cap_array import add_pins  # noqa: E402
-from domino.tech import TechError, contacts  # noqa: E402
+from domino.tech import TechError  # noqa: E402
 
 # FLOORPLAN, nm
 RDAC_GAP = 3000        # cdac bottom to rdac top, room for the LSB routes
@@ -28,31 +28,12 @@ def snap(value):
     return int(round(value / GRID)) * GRID
 
 
-def bbox(path):
-    import klayout.db as kdb
-    layout = kdb.Layout()
-    layout.read(str(path))
-    box = layout.top_cell().bbox()
-    return [[box.left, box.bottom], [box.right, box.top]]
-
-
-def rect(design, box, layer):
-    (x0, y0), (x1, y1) = box
-    design.append(lo.Rect(xy=np.array([[min(x0, x1), min(y0, y1)], [max(x0, x1), max(y0, y1)]]),
-                          layer=[layer, "drawing"]))
-
-
-def via_stack(design, x, y, low, high):
-    for shape in contacts.stack((x, y), low, high):
-        design.append(shape)
-
-
 def shift(box, dx, dy):
     return [[box[0][0] + dx, box[0][1] + dy], [box[1][0] + dx, box[1][1] + dy]]
 
 
 def build(unit_um, cdac_gds, rdac_gds):
-    cdac_box, rdac_box = bbox(cdac_gds), bbox(rdac_gds)
+    cdac_box, rdac_box = gds.cell_box(cdac_gds), gds.cell_box(rdac_gds)
     cdac_pins, rdac_pins = gds.read_pins(cdac_gds), gds.read_pins(rdac_gds)
     layout = cap_array.plan(unit_um, cdac_groups.GROUPS, cdac_groups.ROWS, cdac_groups.COLUMNS)
     pitch = (cdac_groups.COLUMNS + 3) * layout.site

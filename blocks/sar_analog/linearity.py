@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
-from pins import GROUPS, LSB, SIDES, TOP, cdac_groups, rdac_taps  # noqa: E402
+from pins import GROUPS, LSB, SIDES, TOP, bottom_pins, cdac_groups, rdac_taps  # noqa: E402
 
 from domino.analysis.linearity import LinearityError, figures, parasitic_ratio  # noqa: E402
 
@@ -45,15 +45,11 @@ def subckt_ports(text, cell=CELL):
     raise BenchError(f"the netlist holds no subcircuit {cell}")
 
 
-def bottom(side, group):
-    return cdac_groups.bottom_net(side, group)
-
-
 def select_plan(ports):
     """How each output reaches each tap: the pins to raise and the pins to lower."""
     have = set(ports)
-    missing = [name for name in list(TOP.values()) + [bottom(s, g) for s in SIDES for g in GROUPS]
-               + ["VREFP", "VREFN", "EN", "EN_B", "VDDA", "VSS"] if name not in have]
+    missing = [name for name in list(TOP.values()) + bottom_pins() + ["VREFP", "VREFN", "EN", "EN_B", "VDDA", "VSS"]
+               if name not in have]
     if missing:
         raise BenchError(f"{CELL} has no pin {', '.join(missing)}")
     plan = {}
@@ -89,7 +85,7 @@ def deck(header, netlist, ports, plan, vdd):
     # BOTTOM PLATES AT VCM, TOP PLATES TIED HIGH-OHMIC TO VCM
     for side in SIDES:
         for group in GROUPS:
-            net = bottom(side, group)
+            net = cdac_groups.bottom_net(side, group)
             if group == "L":
                 lines.append(f"{source(net)} DRIVE_{net} 0 dc {vcm:g} ac 0")
                 lines.append(f"rdrive_{net.lower()} DRIVE_{net} {net} {DRIVE}")
@@ -103,8 +99,8 @@ def deck(header, netlist, ports, plan, vdd):
             lines.append(f"{source(pin)} {pin} 0 dc 0")
         for pin in low:
             lines.append(f"{source(pin)} {pin} 0 dc {vdd:g}")
-    unknown = [port for port in ports if port not in selects and port not in fixed
-               and port not in TOP.values() and port not in [bottom(s, g) for s in SIDES for g in GROUPS]]
+    driven = selects | set(fixed) | set(TOP.values()) | set(bottom_pins())
+    unknown = [port for port in ports if port not in driven]
     if unknown:
         raise BenchError(f"{CELL} has pins the bench does not drive: {', '.join(unknown)}")
 
@@ -112,7 +108,7 @@ def deck(header, netlist, ports, plan, vdd):
     control = [".control", "set numdgt=15"]
     for side in SIDES:
         for group in GROUPS:
-            net = bottom(side, group)
+            net = cdac_groups.bottom_net(side, group)
             control += [f"alter @{source(net)}[acmag] = 1", f"ac lin 1 {FREQUENCY} {FREQUENCY}"]
             for top_side in SIDES:
                 control += [f"let w_{net.lower()}_{TOP[top_side].lower()} = real(v({TOP[top_side]}))",
@@ -172,7 +168,7 @@ def assemble(values, vdd):
     for side in SIDES:
         other = next(name for name in SIDES if name != side)
         for group in GROUPS:
-            net = bottom(side, group).lower()
+            net = cdac_groups.bottom_net(side, group).lower()
             weights[side][group] = take(f"w_{net}_{TOP[side].lower()}") - take(f"w_{net}_{TOP[other].lower()}")
     taps = {side: {} for side in SIDES}
     limit = vdd / rdac_taps.SEGMENTS / 4

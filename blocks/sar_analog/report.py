@@ -33,22 +33,18 @@ def top_plate(wiring, units, side, c_unit):
 
     Wiring from the top plate to a bottom plate moves with that plate, so it counts as array.
     """
-    top = TOP[side]
     other_top = next(TOP[name] for name in SIDES if name != side)
     bottoms = {cdac_groups.bottom_net(side, group) for group in GROUPS}
-    count = sum(1 for unit_top, bottom in units if unit_top == top and bottom in bottoms)
-    touching = {pair: value for pair, value in wiring.items() if top in pair}
-    if not count or not touching:
-        raise ReportError(f"no top-plate net {top} in the extracted netlist")
-    array, parasitic, coupling = count * c_unit, 0.0, 0.0
-    for pair, value in touching.items():
-        other = pair[1] if pair[0] == top else pair[0]
-        if other in bottoms:
-            array += value
-        elif other == other_top:
-            coupling += value
-        else:
-            parasitic += value
+    try:
+        others, counts = extracted.plate(wiring, units, TOP[side])
+    except ExtractedError as error:
+        raise ReportError(str(error)) from None
+    count = sum(number for bottom, number in counts.items() if bottom in bottoms)
+    if not count:
+        raise ReportError(f"no MIM unit between {TOP[side]} and its bottom plates")
+    array = count * c_unit + sum(value for net, value in others.items() if net in bottoms)
+    coupling = others.get(other_top, 0.0)
+    parasitic = sum(value for net, value in others.items() if net not in bottoms and net != other_top)
     return {"units": count, "array": array, "parasitic": parasitic, "coupling": coupling}
 
 

@@ -6,6 +6,7 @@ import numpy as np
 import laygo2.object as lo
 
 from domino import tech
+from domino.draw import rect
 from domino.tech import TechError, nm, rule_nm
 
 TRACK_SLOTS = (-1, 1, -2, 2, -3, 3, 0)  # met3 tracks under a column, in met3 pitches from its centre
@@ -159,26 +160,16 @@ def unit_template(unit, plate):
     def bbox(params):
         return np.array([[-plate // 2, -plate // 2], [plate // 2, plate // 2]])
 
-    def pins(params):
-        return {}
-
-    def generate(name=None, shape=None, pitch=np.array([0, 0]), transform="R0", params=None):
+    def elements(params):
         half, cut = unit // 2, via4["cut"] // 2
-        elements = {
+        return {
             "capm2": lo.Rect(xy=[[-half, -half], [half, half]], layer=["capm2", "drawing"]),
             "plate": lo.Rect(xy=[[-plate // 2, -plate // 2], [plate // 2, plate // 2]],
                              layer=["met4", "drawing"]),
             "via4": lo.Rect(xy=[[-cut, -cut], [cut, cut]], layer=["via4", "drawing"]),
         }
-        return lo.VirtualInstance(name=name, libname="domino", cellname="mim_unit", xy=np.array([0, 0]),
-                                  native_elements=elements, shape=shape, pitch=pitch,
-                                  transform=transform, params=params)
 
-    return lo.UserDefinedTemplate(name="mim_unit", bbox_func=bbox, pins_func=pins, generate_func=generate)
-
-
-def _rect(design, xy, layer):
-    design.append(lo.Rect(xy=xy, layer=[layer, "drawing"]))
+    return tech.shape_template("mim_unit", elements, bbox)
 
 
 def draw(design, layout, top, bottoms, vss="VSS", origin=(0, 0), prefix=""):
@@ -224,9 +215,9 @@ def draw(design, layout, top, bottoms, vss="VSS", origin=(0, 0), prefix=""):
             x = x_centre + slot * pitch3
             for row in members:
                 y = oy + row * site + via_y
-                for rect in tech.via_rects("via3", (x, y)):
-                    if rect.layer[0] == "via3":
-                        design.append(rect)
+                for shape in tech.via_rects("via3", (x, y)):
+                    if shape.layer[0] == "via3":
+                        design.append(shape)
             runs.setdefault(net, []).append((x, oy + max(members) * site + via_y))
 
     # BUSES BELOW THE ARRAY
@@ -237,15 +228,15 @@ def draw(design, layout, top, bottoms, vss="VSS", origin=(0, 0), prefix=""):
     pins = {}
     for net in nets:
         half = bus_width[net] // 2
-        _rect(design, [[left, bus_y[net] - half], [right, bus_y[net] + half]], "met4")
+        rect(design, [[left, bus_y[net] - half], [right, bus_y[net] + half]], "met4")
         if net != vss:
             pins[bottoms[net]] = [[left, bus_y[net] - half], [left + 2 * bus_width[net], bus_y[net] + half]]
         for x, top_y in runs.get(net, []):
-            _rect(design, [[x - width3 // 2, bus_y[net] - via3["cut"] // 2 - width3 // 2],
+            rect(design, [[x - width3 // 2, bus_y[net] - via3["cut"] // 2 - width3 // 2],
                            [x + width3 // 2, top_y + via3["cut"] // 2 + width3 // 2]], "met3")
-            for rect in tech.via_rects("via3", (x, bus_y[net])):
-                if rect.layer[0] == "via3":
-                    design.append(rect)
+            for shape in tech.via_rects("via3", (x, bus_y[net])):
+                if shape.layer[0] == "via3":
+                    design.append(shape)
 
     # TOP PLATE ON MET5
     joiner = steps * (rows - 1) + 1
@@ -279,9 +270,9 @@ def draw(design, layout, top, bottoms, vss="VSS", origin=(0, 0), prefix=""):
     vss_y = bus_y[vss]
     for x in (ring_left, ring_right):
         x_nm = ox + x * pitch5
-        _rect(design, [[x_nm - width5 // 2, vss_y - width5 // 2], [x_nm + width5 // 2, oy - site]], "met5")
-        for rect in tech.via_rects("via4", (x_nm, vss_y)):
-            design.append(rect)
+        rect(design, [[x_nm - width5 // 2, vss_y - width5 // 2], [x_nm + width5 // 2, oy - site]], "met5")
+        for shape in tech.via_rects("via4", (x_nm, vss_y)):
+            design.append(shape)
     x_vss = ox + ring_left * pitch5
     pins[vss] = [[x_vss - width5 // 2, oy], [x_vss + width5 // 2, oy + width5]]
     return pins

@@ -6,6 +6,7 @@ import numpy as np
 import laygo2.object as lo
 
 from domino import tech
+from domino.draw import rect
 from domino.tech import TechError, nm, rule_nm
 
 DEVICE = "sky130_fd_pr__res_high_po_1p41"
@@ -186,20 +187,10 @@ def bar_template(plan):
     def bbox(params):
         return np.array([[-half, -head], [half, length + head]])
 
-    def pins(params):
-        return {}
+    def elements(params):
+        return {f"r{index}": lo.Rect(xy=xy, layer=layer) for index, (xy, layer) in enumerate(shapes)}
 
-    def generate(name=None, shape=None, pitch=np.array([0, 0]), transform="R0", params=None):
-        elements = {f"r{index}": lo.Rect(xy=xy, layer=layer) for index, (xy, layer) in enumerate(shapes)}
-        return lo.VirtualInstance(name=name, libname="domino", cellname="res_bar", xy=np.array([0, 0]),
-                                  native_elements=elements, shape=shape, pitch=pitch,
-                                  transform=transform, params=params)
-
-    return lo.UserDefinedTemplate(name="res_bar", bbox_func=bbox, pins_func=pins, generate_func=generate)
-
-
-def _rect(design, xy, layer):
-    design.append(lo.Rect(xy=xy, layer=[layer, "drawing"]))
+    return tech.shape_template("res_bar", elements, bbox)
 
 
 def via1_array(design, x, y, columns_span, rows):
@@ -212,7 +203,7 @@ def via1_array(design, x, y, columns_span, rows):
     for column in range(len(columns)):
         for row in range(rows):
             left, bottom = x0 + column * (cut + space), y0 + row * (cut + space)
-            _rect(design, _box(left, bottom, left + cut, bottom + cut), "via")
+            rect(design, _box(left, bottom, left + cut, bottom + cut), "via")
     margin = max(rule_nm("m2.4"), rule_nm("m2.5"))
     return _box(x0 - margin, y0 - margin, x0 + used_x + margin, y0 + used_y + margin)
 
@@ -239,7 +230,7 @@ def draw(design, plan, origin=(0, 0), prefix=""):
     # IMPLANTS OVER THE ROW
     left, right = ox + plan.bar_x(0) - half, ox + plan.bar_x(plan.slots - 1) + half
     for layer, margin in (("rpm", rule_nm("rpm.3")), ("psdm", rule_nm("rpm.4"))):
-        _rect(design, _box(left - margin, body - head - margin, right + margin, body + length + head + margin),
+        rect(design, _box(left - margin, body - head - margin, right + margin, body + length + head + margin),
               layer)
 
     # JOINS AND TAP PINS
@@ -254,13 +245,13 @@ def draw(design, plan, origin=(0, 0), prefix=""):
         if spec.jumper == "met2":
             centre = sum(pad[side]) // 2
             covers = [via1_array(design, x, centre, BAR_WIDTH, VIA_ROWS) for x in xs]
-            _rect(design, [covers[0][0], covers[-1][1]], "met2")
+            rect(design, [covers[0][0], covers[-1][1]], "met2")
             xs = [x_pin]
         for x in xs:
-            _rect(design, _box(x - half, outer[0], x + half, outer[1]), "met1")
+            rect(design, _box(x - half, outer[0], x + half, outer[1]), "met1")
         if spec.jumper == "met1":
             band = (bottom_edge, bottom_edge + JUMPER) if side == "bottom" else (top_edge - JUMPER, top_edge)
-            _rect(design, _box(xs[0] - half, band[0], xs[-1] + half, band[1]), "met1")
+            rect(design, _box(xs[0] - half, band[0], xs[-1] + half, band[1]), "met1")
         y_pin = bottom_edge if side == "bottom" else top_edge - JUMPER
         pins[tap] = _box(x_pin - JUMPER // 2, y_pin, x_pin + JUMPER // 2, y_pin + JUMPER)
 
@@ -270,7 +261,7 @@ def draw(design, plan, origin=(0, 0), prefix=""):
     for slot in plan.dummy_slots():
         x = ox + plan.bar_x(slot)
         box = _box(x - half, pad["bottom"][0], x + half, pad["top"][1])
-        _rect(design, box, "met1")
+        rect(design, box, "met1")
         dummies.append(box)
     return pins, dummies
 
@@ -286,8 +277,8 @@ def _tap_ring(design, inner):
     sides = [_box(x0 - ring, y0 - ring, x0, y1 + ring), _box(x1, y0 - ring, x1 + ring, y1 + ring),
              _box(x0, y0 - ring, x1, y0), _box(x0, y1, x1, y1 + ring)]
     for index, ((sx0, sy0), (sx1, sy1)) in enumerate(sides):
-        _rect(design, [[sx0, sy0], [sx1, sy1]], "tap")
-        _rect(design, [[sx0, sy0], [sx1, sy1]], "li1")
+        rect(design, [[sx0, sy0], [sx1, sy1]], "tap")
+        rect(design, [[sx0, sy0], [sx1, sy1]], "li1")
         vertical = index < 2
         along = (sy0, sy1) if vertical else (sx0, sx1)
         for offset in _fit(along[1] - along[0] - 2 * enclosure, cut, space):
@@ -296,7 +287,7 @@ def _tap_ring(design, inner):
                 xy = _box(sx0 + enclosure, start, sx0 + enclosure + cut, start + cut)
             else:
                 xy = _box(start, sy0 + enclosure, start + cut, sy0 + enclosure + cut)
-            _rect(design, xy, "licon1")
+            rect(design, xy, "licon1")
     return _box(x0 - ring, y0 - ring, x1 + ring, y1 + ring)
 
 
@@ -307,7 +298,7 @@ def _ring_pin(design, x_centre, y_centre, rows=3):
     height = rows * cut + (rows - 1) * space
     x0, y0 = _snap(x_centre - cut // 2), _snap(y_centre - height // 2)
     for row in range(rows):
-        _rect(design, _box(x0, y0 + row * (cut + space), x0 + cut, y0 + row * (cut + space) + cut), "mcon")
+        rect(design, _box(x0, y0 + row * (cut + space), x0 + cut, y0 + row * (cut + space) + cut), "mcon")
     return _box(x0 - side, y0 - end, x0 + cut + side, y0 + height + end)
 
 
@@ -326,7 +317,7 @@ def write_string(path, segment_l_um, count, dummies=1, cellname="resistor_string
     # DUMMIES JOINED ON MET2 ACROSS THE BODIES
     middle = _snap(layout.body_y + layout.length // 2)
     covers = [via1_array(design, (box[0][0] + box[1][0]) // 2, middle, BAR_WIDTH, 1) for box in dummy_boxes]
-    _rect(design, [covers[0][0], covers[-1][1]], "met2")
+    rect(design, [covers[0][0], covers[-1][1]], "met2")
 
     # SUBSTRATE RING
     poly_margin = rule_nm("poly.9")
@@ -336,7 +327,7 @@ def write_string(path, segment_l_um, count, dummies=1, cellname="resistor_string
     y1 = max(layout.height, layout.body_y + layout.length + layout.head + poly_margin)
     outer = _tap_ring(design, _box(x0, y0, x1, y1))
     implant = rule_nm("psd.5a")
-    _rect(design, _box(outer[0][0] - implant, outer[0][1] - implant, outer[1][0] + implant,
+    rect(design, _box(outer[0][0] - implant, outer[0][1] - implant, outer[1][0] + implant,
                        outer[1][1] + implant), "psdm")
     ring_x = (outer[0][0] + x0) // 2
 

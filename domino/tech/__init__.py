@@ -238,22 +238,29 @@ def via_rects(name, center, columns=1, rows=1):
     return rects
 
 
-def via_template(via):
-    def bbox(params):
-        return np.array([[0, 0], [0, 0]])
+def shape_template(cellname, elements, bbox, libname="domino"):
+    """A laygo2 template that places fixed rectangles and has no pins.
 
+    elements(params) gives the named laygo2 Rects of one placement and bbox(params) its box.
+    """
     def pins(params):
         return {}
 
     def generate(name=None, shape=None, pitch=np.array([0, 0]), transform="R0", params=None):
-        params = params or {}
-        elements = {f"r{index}": rect for index, rect in enumerate(
-            via_rects(via, (0, 0), params.get("columns", 1), params.get("rows", 1)))}
-        return lo.VirtualInstance(name=name, libname="domino_tech", cellname=via, xy=np.array([0, 0]),
-                                  native_elements=elements, shape=shape, pitch=pitch,
+        return lo.VirtualInstance(name=name, libname=libname, cellname=cellname, xy=np.array([0, 0]),
+                                  native_elements=elements(params), shape=shape, pitch=pitch,
                                   transform=transform, params=params)
 
-    return lo.UserDefinedTemplate(name=via, bbox_func=bbox, pins_func=pins, generate_func=generate)
+    return lo.UserDefinedTemplate(name=cellname, bbox_func=bbox, pins_func=pins, generate_func=generate)
+
+
+def via_template(via):
+    def elements(params):
+        params = params or {}
+        return {f"r{index}": rect for index, rect in enumerate(
+            via_rects(via, (0, 0), params.get("columns", 1), params.get("rows", 1)))}
+
+    return shape_template(via, elements, lambda params: np.array([[0, 0], [0, 0]]), libname="domino_tech")
 
 
 def routing_grid(layer, via=None):

@@ -6,7 +6,7 @@ from functools import lru_cache
 import numpy as np
 import laygo2.object as lo
 
-from domino.tech import GRID_NM, TechError, rule_nm, via_rects
+from domino.tech import GRID_NM, TechError, rule_nm, shape_template, via_rects
 
 MET3_PAD = 500  # nm square, a via2 and via3 pad alone is below the met3 minimum area (m3.6)
 
@@ -145,16 +145,10 @@ def template(kind):
         corners = np.array([shape.xy for shape in shapes(params)]).reshape(-1, 2)
         return np.array([corners.min(axis=0), corners.max(axis=0)])
 
-    def pins(params):
-        return {}
+    def elements(params):
+        return {f"r{index}": rect for index, rect in enumerate(shapes(params))}
 
-    def generate(name=None, shape=None, pitch=np.array([0, 0]), transform="R0", params=None):
-        elements = {f"r{index}": rect for index, rect in enumerate(shapes(params))}
-        return lo.VirtualInstance(name=name, libname="domino_tech", cellname=kind, xy=np.array([0, 0]),
-                                  native_elements=elements, shape=shape, pitch=pitch,
-                                  transform=transform, params=params)
-
-    return lo.UserDefinedTemplate(name=kind, bbox_func=bbox, pins_func=pins, generate_func=generate)
+    return shape_template(kind, elements, bbox, libname="domino_tech")
 
 
 def stack(center, low, high):
