@@ -3,7 +3,7 @@
 import numpy as np
 import laygo2.object as lo
 
-from domino.tech import contacts
+from domino.tech import TechError, contacts
 
 
 def rect(design, box, layer):
@@ -16,3 +16,12 @@ def rect(design, box, layer):
 def via_stack(design, x, y, low, high):
     for shape in contacts.stack((x, y), low, high):
         design.append(shape)
+
+
+def group(design, key, cellname, rects):
+    """Shapes of one drawn part as a laygo2 virtual instance named key, so a prefix keeps two parts apart."""
+    if key in design.elements:
+        raise TechError(f"{key} is already drawn in {design.name}; give another prefix")
+    elements = {f"r{index}": shape for index, shape in enumerate(rects)}
+    design.append(lo.VirtualInstance(name=key, libname="domino", cellname=cellname, xy=np.array([0, 0]),
+                                     native_elements=elements, transform="R0"))

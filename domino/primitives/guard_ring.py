@@ -4,6 +4,7 @@ import numpy as np
 import laygo2.object as lo
 
 from domino.tech import GRID_NM, TechError, nm, rule_nm
+from domino.draw import group
 from domino.tech import contacts
 
 KINDS = {"p": ("psdm", "psd.5a", None), "n": ("nsdm", "nsd.5a", "nwell")}  # implant, its enclosure, well
@@ -249,12 +250,7 @@ def draw(design, inner, kind="p", net="VSS", prefix="", clearance=None, fill_wel
     inside, for pfets that share it.
     """
     shapes, boxes, outline = plan_ring(inner, kind, clearance, fill_well)
-    key = f"{prefix}{kind}_ring_{net}"
-    if key in design.elements:
-        raise TechError(f"{key} is already drawn in {design.name}; give another prefix")
-    elements = {f"r{index}": rect for index, rect in enumerate(shapes)}
-    design.append(lo.VirtualInstance(name=key, libname="domino", cellname=f"{kind}_ring", xy=np.array([0, 0]),
-                                     native_elements=elements, transform="R0"))
+    group(design, f"{prefix}{kind}_ring_{net}", f"{kind}_ring", shapes)
     boxes["outline"] = outline
     return boxes
 

@@ -6,6 +6,7 @@ import numpy as np
 import laygo2.object as lo
 
 from domino.tech import GRID_NM, TechError, nm, rule, rule_nm
+from domino.draw import group
 from domino.tech import contacts
 from domino.primitives import guard_ring
 
@@ -287,16 +288,6 @@ def _origin(origin):
     return origin
 
 
-def _append(design, prefix, name, rects):
-    """Shapes of one drawn part as a laygo2 virtual instance, so a prefix keeps two parts apart."""
-    key = f"{prefix}{name}"
-    if key in design.elements:
-        raise TechError(f"{key} is already drawn in {design.name}; give another prefix")
-    elements = {f"r{index}": rect for index, rect in enumerate(rects)}
-    design.append(lo.VirtualInstance(name=key, libname="domino", cellname=name, xy=np.array([0, 0]),
-                                     native_elements=elements, transform="R0"))
-
-
 def draw(design, layout, origin=(0, 0), gate_side="top", prefix=""):
     """Draw a planned device with its outline's lower left corner at origin; returns met1 pin boxes.
 
@@ -310,7 +301,7 @@ def draw(design, layout, origin=(0, 0), gate_side="top", prefix=""):
     mirror = gate_side == "bottom"
     rects = [lo.Rect(xy=_transform(box, origin, mirror, layout.height), layer=[layer, "drawing"])
              for layer, box in layout.shapes]
-    _append(design, prefix, layout.kind, rects)
+    group(design, f"{prefix}{layout.kind}", layout.kind, rects)
     return {name: _transform(box, origin, mirror, layout.height) for name, box in layout.pins.items()}
 
 
@@ -367,7 +358,7 @@ def write_device(path, kind, w_um, l_um, fingers=1, dummies=1, cellname="mos", d
     design = lo.Design(name=cellname, libname="domino")
     pins = draw(design, layout)
     rects, tap, _outline = body_tap(layout)
-    _append(design, "", "body_tap", rects)
+    group(design, "body_tap", "body_tap", rects)
     names = {"D": pins["d"], "G": pins["g"], "S": pins["s"], "B": tap}
     add_pins(design, names, {net: "met1" for net in names})
     return gds.write(design, path, cellname)

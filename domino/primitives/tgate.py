@@ -5,6 +5,7 @@ from dataclasses import dataclass, field
 import laygo2.object as lo
 
 from domino.tech import TechError, rule_nm
+from domino.draw import group
 from domino.tech import contacts
 from domino.primitives import mos
 
@@ -128,7 +129,7 @@ def draw(design, layout, origin=(0, 0), prefix=""):
         x, y = layout.places[name]
         mos.draw(design, getattr(layout, name), (origin[0] + x, origin[1] + y), side, prefix=f"{prefix}tgate_")
     rects = [lo.Rect(xy=moved(box), layer=[layer, "drawing"]) for layer, box in layout.rects]
-    mos._append(design, prefix, "tgate_joins", rects)
+    group(design, f"{prefix}tgate_joins", "tgate_joins", rects)
     return {name: moved(box) for name, box in layout.pins.items()}
 
 

@@ -61,7 +61,9 @@ The project needs the machine's `signoff` command, with Magic, Netgen, KLayout a
 | domino/tech | SKY130 layers, rules, routing grids and via templates for laygo2 |
 | domino/primitives | generators: cap_array, resistor_string, mos, tgate, guard_ring |
 | domino/sizing | sizing code; writes doc/sizing.md and build/sizing/sizing.json |
-| domino/gds.py | GDS output of laygo2 designs |
+| domino/gds.py | GDS output of laygo2 designs, pins and boxes of written cells, placement of cells into a top cell |
+| domino/draw.py | rectangles and via stacks shared by the generators |
+| domino/extracted.py | capacitance and MIM units read from extracted netlists, for the reports |
 | domino/analysis | settling time from ngspice waveforms, the behavioural SAR loop with DNL and INL |
 | blocks/cdac | group list, layout generator, netlist script and its output cdac.spice, extraction report |
 | blocks/rdac | tap list, layout generator, netlist script and its output rdac.spice, the rdac_settle deck with the script that writes it, its post-processor and report |
