@@ -7,9 +7,9 @@ SIZING := $(BUILD)/sizing/sizing.json
 # The working tree comes before the installed package, so a patched copy builds from its own sources.
 export PYTHONPATH := $(CURDIR)
 
-CELLS := cdac rdac sar_analog
+CELLS := cdac rdac sar_analog comparator
 
-.PHONY: all setup lock sizing netlists layouts cdac-netlist rdac-netlist sar_analog-netlist cdac rdac sar_analog cdac-report rdac-report sar_analog-report rdac-mismatch long crossings test signoff pending bench clean
+.PHONY: all setup lock sizing netlists layouts cdac-netlist rdac-netlist sar_analog-netlist comparator-netlist cdac rdac sar_analog comparator cdac-report rdac-report sar_analog-report comparator-report comparator-noise rdac-mismatch long crossings test signoff pending bench clean
 
 all: setup sizing netlists layouts
 
@@ -29,7 +29,7 @@ lock:
 sizing: setup
 	$(PY) -m domino.sizing --json $(SIZING) --report doc/sizing.md
 
-netlists: sizing cdac-netlist rdac-netlist sar_analog-netlist
+netlists: sizing cdac-netlist rdac-netlist sar_analog-netlist comparator-netlist
 	$(PY) blocks/rdac/bench.py --sizing $(SIZING) --out blocks/rdac/settle.sp
 
 # One schematic from the sizing already made; planted faults rebuild through these.
@@ -42,7 +42,11 @@ rdac-netlist:
 sar_analog-netlist:
 	$(PY) blocks/sar_analog/netlist.py --sizing $(SIZING) --out blocks/sar_analog/sar_analog.spice
 
-layouts: sizing cdac rdac sar_analog
+# The xschem schematic and symbol are written from the sizing, then netlisted by xschem.
+comparator-netlist:
+	$(PY) blocks/comparator/schematic.py --sizing $(SIZING)
+
+layouts: sizing cdac rdac sar_analog comparator
 
 # One cell from the sizing already made; planted faults rebuild through these.
 cdac:
@@ -50,6 +54,9 @@ cdac:
 
 rdac:
 	$(PY) blocks/rdac/generate.py --sizing $(SIZING) --gds $(BUILD)/gds/rdac.gds
+
+comparator:
+	$(PY) blocks/comparator/generate.py --sizing $(SIZING) --gds $(BUILD)/gds/comparator.gds
 
 # The cdac and rdac layouts are placed as they are, so make those first.
 sar_analog:
@@ -63,6 +70,7 @@ test: all
 	$(PY) blocks/cdac/report.py --out $(BUILD)/cdac.md > /dev/null
 	$(PY) blocks/rdac/report.py --out $(BUILD)/rdac.md
 	$(PY) blocks/sar_analog/report.py --out $(BUILD)/sar_analog.md
+	$(PY) blocks/comparator/report.py --out $(BUILD)/comparator.md
 	$(MAKE) --no-print-directory pending
 
 # The reports after a sign-off run, committed as doc/cdac.md and doc/rdac.md
@@ -80,6 +88,16 @@ sar_analog-report:
 signoff:
 	signoff run signoff/sar_core.toml
 
+# Outside CI: the comparator's noise by transient noise at tt 1.8 V 27 C, ff 1.8 V 125 C and ss 1.62 V -40 C
+comparator-noise:
+	$(PY) blocks/comparator/noise.py --sizing $(SIZING) --netlist blocks/comparator/comparator.spice \
+		--out $(BUILD)/comparator_noise/noise.json
+
+# After a sign-off run, `make comparator-noise` and `make crossings`
+comparator-report:
+	$(PY) blocks/comparator/report.py --noise $(BUILD)/comparator_noise/noise.json --crossings $(BUILD)/signoff \
+		--out doc/comparator.md
+
 # Outside CI: the rdac settling bench with 20 mismatch samples at ss, 1.62 V, -40 C
 rdac-mismatch: all
 	signoff sim signoff/sar_core.toml rdac_settle --corner slow_hot --at temp=-40 --samples 20
@@ -94,6 +112,7 @@ long: all
 # Outside CI: the shortest bench of each block at the corners that the specification's three leave out
 crossings: all
 	signoff sim signoff/crossings.toml linearity
+	for bench in comparator comp_offset comp_ripple; do signoff sim signoff/crossings.toml $$bench || exit 1; done
 
 pending:
 	@echo "Open items (signoff/pending):"

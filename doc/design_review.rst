@@ -29,7 +29,7 @@ First review
      - A decision arriving 12.5 ns after the rising edge meets the register's capture and the comparator's reset, so setup slack is negative.
      - serious
      - SR latch after the StrongARM, 8 ns decision budget, 50 % duty cycle within 5 %.
-     - open: sar_logic sign-off and the comparator bench with a dfxtp_1 capture.
+     - Comparator side: the comparator bench in ``signoff run signoff/sar_core.toml`` reads OUTP with a sky130_fd_sc_hd__dfxtp_1 clocked on the falling edge of a 45 % clock, the earliest that the duty cycle allows, after eight decisions of alternating sign at 0.22 mV beyond the comparator's own trip point. Row comparator_capture holds no wrong bit at every corner at -40 C, 27 C and 125 C, and comparator_decision 6.25 ns, met at worst by 5.09 ns at slow_hot, -40 C on the extracted cell (doc/comparator.md). Open: the timing side, in the sar_logic sign-off.
    * - R4
      - The top-plate parasitic shrinks every DAC step against the input, so a -0.5 dBFS input clips once Cp/C passes 5.9 %. The plan had no Cp budget.
      - serious
@@ -39,7 +39,7 @@ First review
      - The comparator's margin was limited so that a four-times-longer tail would fail, and its speed was budgeted at slow_hot although it is slowest at ss, -40 C, 1.62 V.
      - serious
      - Sized for noise and 6.25 ns at the slowest point of the range; no margin chosen for a fault.
-     - open: comparator sizing and benches.
+     - domino.sizing sweeps the schematic over tt, ss and ff, 1.62, 1.8 and 1.98 V and -40, 27 and 125 C (doc/sizing.md). The noise capacitors are chosen for 200 uV of modelled noise (187 uV at worst), and the slowest decision is 3.15 ns at ss, 1.62 V, -40 C, colder being slower at the slow corner. The extracted cell decides in 5.09 ns at worst, at slow_hot, -40 C. With the tail four times longer the sizing finds the comparator 2.38 to 2.68 times slower. Fault comparator_tail_long_timing (that tail in layout and schematic) is caught by spec:comparator_decision in ``signoff run signoff/sar_core.toml``, at 11.64 ns at slow_hot, 27 C, which is also past the 11.25 ns high phase of the 45 % clock. The SNDR version stays open with the fft bench.
    * - R6
      - Mid-rail switches stop conducting at ss, 1.62 V, -40 C (290 to 740 kOhm for a small transmission gate), so the tap tree and VCM switches would not settle.
      - serious
@@ -109,7 +109,7 @@ These cases were found by reading the plan. None of the parts they concern is bu
      - The ripple row runs without mismatch, so ripple moves both comparator halves together and the SNDR drop is near 0 dB for almost any comparator. The 5 MHz ripple sampled at 2 MS/s aliases to 1 MHz, bin 64 of the 128-point record, which a sum over bins 1 to 63 leaves out.
      - serious
      - The clean and ripple FFTs run with the same fixed 3-sigma mismatch in the comparator's input pair and latch, and bin 64 counts as noise in SNDR.
-     - open: fft bench and its tests (a record with a tone in bin 64 must lower SNDR), under the locked ripple_sndr_drop row.
+     - open: fft bench and its tests (a record with a tone in bin 64 must lower SNDR), under the locked ripple_sndr_drop row. The comparator's own ripple row also runs without mismatch. Ten mismatch samples of the comp_ripple bench at tt, 27 C on the extracted cell moved the offset by at most 5.9 uV over eight phases of the ripple, with a bisection step of 3.9 uV (``signoff sim signoff/sar_core.toml comp_ripple --samples 10``, outside CI).
 
 Review of the resistor DAC as built
 -----------------------------------
@@ -209,3 +209,48 @@ One fresh reviewer read the plan, the earlier reviews and the first sar_analog w
      - ``make long``, ``make sar_analog-report``.
 
 Lesser remarks taken in: the architecture note (SAR core and primitive library, section Converter) says that taps 1 to 31 are reached, but the loop never selects tap 16, which only parks the string while it is off; the one-unit-missing case of the work order lands at mid-scale (R12 above).
+
+Review of the comparator as built
+---------------------------------
+
+These findings came from building the comparator, from its sizing runs, its benches on the extracted cell and the transient noise run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 26 25
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CP1
+     - An SR latch of NAND gates on X and Y loads them by the Miller capacitance of its inputs, which depends on the state it holds. On the schematic at tt, 27 C the StrongARM then decided a 0.22 mV input the wrong way.
+     - serious
+     - An inverter on each of X and Y, whose outputs are both low in reset whatever the latch holds, and an SR latch of NOR gates behind them.
+     - Rows comparator_decision and comparator_capture, with the input's sign alternating so that every decision moves the latch; the 40 offset samples also show no memory of the latch state.
+   * - CP2
+     - The extracted comparator had a nominal offset of 0.32 mV at tt, 27 C. Magic gives the end columns of a mirrored diffusion strip unequal drain areas, which made P and X heavier than Q and Y, and the clock buffer's wiring coupled to X and not to Y. With that offset a 0.22 mV input decided the wrong way, so the decision bench measured nothing.
+     - moderate
+     - The right reset pfets are translated copies of the left ones, the clock drop on the right is placed from the extracted couplings, and VDDD shields keep the clock buffer off X and Y: 0.048 mV at tt, 27 C and at most 0.067 mV over the corners. The decision bench first finds the comparator's own trip point by bisection and applies 0.22 mV beyond it, which is what the converter sees at a transition.
+     - Bench comp_ripple prints the nominal offset at every corner and temperature; doc/comparator.md. The 200 nm placement is fitted at the present sizing and is not re-derived for another.
+   * - CP3
+     - The extracted comparator is slower and draws more than the schematic: 5.09 ns against 3.21 ns at slow_hot, -40 C, and 28.2 uA against 19.4 uA at fast_cold, 125 C, from about 10 fF of wiring on each of P, Q, X and Y. Both noise capacitors, P and Q fall to VSS in every decision, so the capacitors that set the noise also set most of the current.
+     - moderate
+     - None needed for the rows: 6.25 ns and 30 uA hold at every corner and temperature. The current row is half of the plan's 60 uA VDDD estimate for logic and comparator, and was set from that estimate after a first row of 50 uW, taken from the schematic, missed on the extracted cell at fast_cold.
+     - Rows comparator_decision and comparator_current in ``signoff run signoff/sar_core.toml``.
+   * - CP4
+     - The integration-time model of the sizing (method A) sets the noise capacitors, but its window ends at one edge and gamma is taken at one bias point. A transient run with the input pair's noise as trrandom sources (method B) gives 1.19, 1.14 and 1.03 times method A at tt 1.8 V 27 C, ff 1.8 V 125 C and ss 1.62 V -40 C, with a standard error of about 7 %. At the worst point method B gives 213 uV against the sizing's 200 uV target, under the plan's 250 uV.
+     - moderate
+     - Open. The target could be set on method B, at about 30 % more power in the noise capacitors. Both methods count only the input pair, on the schematic; the wiring of the extracted cell adds capacitance on P and Q, which lowers the noise.
+     - ``make comparator-noise`` (outside CI, 4 CPU-minutes a point), doc/comparator.md. No sign-off row holds the noise, because a transient run has no device noise and the injected sources need the gm of each corner.
+   * - CP5
+     - The comparator's input capacitance joins the top-plate parasitic: on the schematic 29 fF a side while it resets and 80 fF while the clock is high (AC at 1 MHz, tt, ff and ss alike). On 4.41 pF a side the reset value is 0.65 % of Cp / C, with the 6 fF of input wiring and the route in sar_analog still to come, against 3.50 % already at fast_cold.
+     - moderate
+     - Open, with sar_analog: the comparator is not placed there yet. Since the sampler opens while the comparator resets, the reset value is the one that counts at sampling.
+     - Finding LN3; the linearity bench's parasitic_ratio once the comparator is placed.
+   * - CP6
+     - The same deck gave different offsets for one mismatch sample, -2.22 mV as signoff ran it and -4.14 mV when rerun directly with ngspice in its folder, because the rerun had no ``set ngbehavior=hsa``.
+     - moderate
+     - Every ngspice run of our own writes the .spiceinit with that line (domino.sizing, blocks/comparator/noise.py), and decks are rerun only through signoff.
+     - Run folders of domino.sizing and ``make comparator-noise``.

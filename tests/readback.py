@@ -2,6 +2,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as kdb
+import laygo2.object as lo
+import pytest
+
+from domino.primitives import mos
+from domino.tech import TechError, gds_layer
 
 CONDUCTORS = {
     "met3": (70, 20),
@@ -147,3 +152,79 @@ def _names(layout, cell, l2n, regions):
     """Net names from the text labels, keyed by cluster id; a net with two names is a short."""
     labels = label_sets(layout, cell, l2n, regions, LABELS)
     return unique_names({cluster: "+".join(sorted(texts)) for cluster, texts in labels.items()})
+
+
+def stack_nets(path, top, stack, labels, also=("diff",)):
+    """Nets of a written cell through a stack of conductors, each on the next, named by their labels.
+
+    Returns (layout, cell, indices, l2n, regions, names); indices also holds the layers in also.
+    """
+    layout, cell = _open(path, top)
+    indices = {name: _layer(layout, cell, gds_layer(name), name) for name in stack + tuple(also)}
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
+    regions = {name: l2n.make_layer(indices[name], name) for name in stack}
+    for name in stack:
+        l2n.connect(regions[name])
+    for lower, upper in zip(stack, stack[1:]):
+        l2n.connect(regions[lower], regions[upper])
+    l2n.extract_netlist()
+    labels = label_sets(layout, cell, l2n, regions, labels)
+    names = unique_names({cluster: "+".join(sorted(texts)) for cluster, texts in labels.items()})
+    return layout, cell, indices, l2n, regions, names
+
+
+def merged_layers(path, top):
+    """A function from layer name to the merged shapes of a written cell; an absent layer is empty."""
+    layout, cell = _open(path, top)
+
+    def merged(name):
+        index = layout.find_layer(*gds_layer(name))
+        return kdb.Region() if index is None else kdb.Region(cell.begin_shapes_rec(index)).merged()
+
+    return merged
+
+
+# GENERATOR CHECKS
+
+def assert_refused(write, path, match, *args, **kwargs):
+    """The writer raises TechError matching match, and no file is left behind."""
+    with pytest.raises(TechError, match=match):
+        write(path, *args, **kwargs)
+    assert not path.exists()
+
+
+def assert_draw_checks(draw, layout, off_grid, beside):
+    """A bad gate side, an off-grid origin and a reused prefix are refused; another prefix draws."""
+    design = lo.Design(name="bad", libname="domino")
+    with pytest.raises(TechError, match="gate_side"):
+        draw(design, layout, gate_side="left")
+    with pytest.raises(TechError, match="manufacturing grid"):
+        draw(design, layout, origin=off_grid)
+    draw(design, layout)
+    with pytest.raises(TechError, match="prefix"):
+        draw(design, layout, origin=beside)
+    draw(design, layout, origin=beside, prefix="second_")
+
+
+def assert_inside_outline(layout):
+    """Every planned shape lies in the outline, and the implant spans its whole width."""
+    for layer, ((x0, y0), (x1, y1)) in layout.shapes:
+        assert 0 <= x0 < x1 <= layout.width and 0 <= y0 < y1 <= layout.height, layer
+    implant = [box for layer, box in layout.shapes if layer in ("nsdm", "psdm")]
+    assert implant[0][0][0] == 0 and implant[0][1][0] == layout.width
+    assert layout.width % 10 == 0 and layout.height % 5 == 0
+
+
+def drawn_both_ways(draw, layout, names):
+    """Pins of a plan drawn with its gates on top and mirrored below, checked against each other."""
+    design = lo.Design(name="mirror", libname="domino")
+    top = draw(design, layout, (0, 0), "top", prefix="a")
+    bottom = draw(design, layout, (0, 0), "bottom", prefix="b")
+    for name in names:
+        assert bottom[name][0][1] == layout.height - top[name][1][1], name
+    return top, bottom
+
+
+def diffusion_gap(first, second):
+    """Diffusion to diffusion of two plans placed at their row offset, second on the right."""
+    return mos.row_offset(first, second) + second.diffusion[0][0] - first.diffusion[1][0]

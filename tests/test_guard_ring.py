@@ -1,31 +1,15 @@
-import klayout.db as kdb
 import laygo2.object as lo
 import pytest
 
 from domino.primitives import guard_ring
-from domino.tech import TechError, gds_layer, rule_nm
+from domino.tech import TechError, rule_nm
+from readback import assert_refused, merged_layers
 
 EMPTY = [[0, 0], [10, 10]]
 
 
 def refused(tmp_path, match, *args, **kwargs):
-    path = tmp_path / "ring.gds"
-    with pytest.raises(TechError, match=match):
-        guard_ring.write_ring(path, *args, **kwargs)
-    assert not path.exists()
-
-
-def regions(path, cellname):
-    layout = kdb.Layout()
-    layout.read(str(path))
-    cell = layout.cell(cellname)
-    cell.flatten(True)
-
-    def merged(name):
-        index = layout.find_layer(*gds_layer(name))
-        return kdb.Region() if index is None else kdb.Region(cell.begin_shapes_rec(index)).merged()
-
-    return merged
+    assert_refused(guard_ring.write_ring, tmp_path / "ring.gds", match, *args, **kwargs)
 
 
 # PARAMETERS
@@ -106,7 +90,7 @@ def test_default_clearance_takes_the_larger_rule(monkeypatch, order):
 @pytest.mark.parametrize("kind,net", [("p", "VSS"), ("n", "VDD")])
 def test_ring_is_closed(tmp_path, kind, net):
     path = guard_ring.write_ring(tmp_path / "ring.gds", EMPTY, kind, net, cellname="ring")
-    merged = regions(path, "ring")
+    merged = merged_layers(path, "ring")
     for layer in ("tap", "li1", "met1", "psdm" if kind == "p" else "nsdm"):
         polygons = list(merged(layer).each())
         assert len(polygons) == 1, layer
@@ -120,7 +104,7 @@ def test_ring_is_closed(tmp_path, kind, net):
 @pytest.mark.parametrize("kind,net", [("p", "VSS"), ("n", "VDD")])
 def test_contacts_sit_inside_their_layers(tmp_path, kind, net):
     path = guard_ring.write_ring(tmp_path / "ring.gds", [[0, 0], [3, 7]], kind, net, cellname="ring")
-    merged = regions(path, "ring")
+    merged = merged_layers(path, "ring")
     licon, mcon = merged("licon1"), merged("mcon")
     assert licon.count() > 20 and mcon.count() > 20
     assert (licon - merged("tap").sized(-rule_nm("licon.5a"))).is_empty()

@@ -1,47 +1,31 @@
 from collections import Counter
 
 import klayout.db as kdb
-import laygo2.object as lo
 import pytest
 
 from domino.primitives import mos
 from domino.tech import TechError, gds_layer, rule_nm
+from readback import (_open, assert_draw_checks, assert_inside_outline, assert_refused, diffusion_gap, drawn_both_ways,
+                      merged_layers)
 
 LAYERS = ("diff", "tap", "poly", "licon1", "li1", "mcon", "met1", "nsdm", "psdm", "nwell", "npc")
 
 
 def refused(tmp_path, match, *args, **kwargs):
-    path = tmp_path / "device.gds"
-    with pytest.raises(TechError, match=match):
-        mos.write_device(path, *args, **kwargs)
-    assert not path.exists()
+    assert_refused(mos.write_device, tmp_path / "device.gds", match, *args, **kwargs)
 
 
 # READ-BACK
 
-def read(path, cellname):
-    layout = kdb.Layout()
-    layout.read(str(path))
-    cell = layout.cell(cellname)
-    assert cell is not None, f"{path} has no cell {cellname}"
-    cell.flatten(True)
-    return layout, cell
-
-
-def region(layout, cell, name):
-    index = layout.find_layer(*gds_layer(name))
-    return kdb.Region() if index is None else kdb.Region(cell.begin_shapes_rec(index)).merged()
-
-
 def gates(path, cellname):
     """Poly over diffusion, one polygon for each finger."""
-    layout, cell = read(path, cellname)
-    return list((region(layout, cell, "poly") & region(layout, cell, "diff")).each())
+    merged = merged_layers(path, cellname)
+    return list((merged("poly") & merged("diff")).each())
 
 
 def devices(path, cellname):
     """MOS devices that klayout extracts, as (type, W nm, L nm, {terminal: net name})."""
-    layout, cell = read(path, cellname)
+    layout, cell = _open(path, cellname)
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
     drawn = {name: l2n.make_layer(layout.find_layer(*gds_layer(name)), name) for name in LAYERS
              if layout.find_layer(*gds_layer(name)) is not None}
@@ -132,16 +116,7 @@ def test_unknown_dummy_tie(tmp_path):
 
 
 def test_bad_gate_side_and_origin():
-    layout = mos.plan("nfet", 1.0, 0.15)
-    design = lo.Design(name="bad", libname="domino")
-    with pytest.raises(TechError, match="gate_side"):
-        mos.draw(design, layout, gate_side="left")
-    with pytest.raises(TechError, match="manufacturing grid"):
-        mos.draw(design, layout, origin=(3, 0))
-    mos.draw(design, layout)
-    with pytest.raises(TechError, match="prefix"):
-        mos.draw(design, layout, origin=(10000, 0))
-    mos.draw(design, layout, origin=(10000, 0), prefix="second_")
+    assert_draw_checks(mos.draw, mos.plan("nfet", 1.0, 0.15), (3, 0), (10000, 0))
 
 
 # READ-BACK OF WRITTEN DEVICES
@@ -194,12 +169,7 @@ def test_body_tied_dummies_come_out_on_b(tmp_path):
 
 @pytest.mark.parametrize("kind", ["nfet", "pfet"])
 def test_outline_holds_every_shape(kind):
-    layout = mos.plan(kind, 2.0, 0.15, 2)
-    for layer, ((x0, y0), (x1, y1)) in layout.shapes:
-        assert 0 <= x0 < x1 <= layout.width and 0 <= y0 < y1 <= layout.height, layer
-    implant = [box for layer, box in layout.shapes if layer in ("nsdm", "psdm")]
-    assert implant[0][0][0] == 0 and implant[0][1][0] == layout.width
-    assert layout.width % 10 == 0 and layout.height % 5 == 0
+    assert_inside_outline(mos.plan(kind, 2.0, 0.15, 2))
 
 
 def test_pfet_well_encloses_its_diffusion():
@@ -213,14 +183,9 @@ def test_pfet_well_encloses_its_diffusion():
 
 
 def test_bottom_gate_side_mirrors():
-    layout = mos.plan("nfet", 1.0, 0.15, 2)
-    design = lo.Design(name="mirror", libname="domino")
-    top = mos.draw(design, layout, (0, 0), "top", prefix="a")
-    bottom = mos.draw(design, layout, (0, 0), "bottom", prefix="b")
+    top, bottom = drawn_both_ways(mos.draw, mos.plan("nfet", 1.0, 0.15, 2), ("g", "s", "d"))
     assert top["g"][0][1] > top["s"][0][1]
     assert bottom["g"][1][1] < bottom["s"][0][1]
-    for name in ("g", "s", "d"):
-        assert bottom[name][0][1] == layout.height - top[name][1][1]
 
 
 @pytest.mark.parametrize("kind", ["nfet", "pfet"])
@@ -228,9 +193,7 @@ def test_row_offset_keeps_diffusion_spacing_exactly(kind):
     # Unequal devices in both orders; 5 nm less would break difftap.3.
     narrow, wide = mos.plan(kind, 1.0, 0.15, 2), mos.plan(kind, 2.0, 0.27, 1, 2)
     for first, second in ((narrow, wide), (wide, narrow)):
-        offset = mos.row_offset(first, second)
-        gap = offset + second.diffusion[0][0] - first.diffusion[1][0]
-        assert gap == rule_nm("difftap.3")
+        assert diffusion_gap(first, second) == rule_nm("difftap.3")
         assert mos.row_pitch(first, second) == mos.row_pitch(second, first)
 
 

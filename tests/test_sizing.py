@@ -82,7 +82,8 @@ def test_garbled_values(tmp_path):
 def test_report_is_current(tmp_path):
     from domino.sizing.__main__ import main
 
-    main(["--report", str(tmp_path / "sizing.md")])
+    # The comparator's runs of `make sizing` are read again, since their decks are the same.
+    main(["--report", str(tmp_path / "sizing.md"), "--reuse-runs"])
     assert (ROOT / "doc" / "sizing.md").read_text() == (tmp_path / "sizing.md").read_text()
 
 

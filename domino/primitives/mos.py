@@ -23,22 +23,21 @@ GATE_SIDES = ("top", "bottom")
 DUMMY_TIES = ("terminal", "body")
 
 
-@dataclass
-class Plan:
-    """One device, drawn with its gate contact on top and its outline's lower left corner at (0, 0)."""
+@dataclass(kw_only=True)
+class DiffusionPlan:
+    """Devices on one diffusion, drawn with the gate rows on top and the outline's lower left corner at (0, 0)."""
     kind: str
     w: int              # per finger, nm
     l: int
-    fingers: int
-    dummies: int
-    dummy_tie: str
+    fingers: int        # per device
+    dummies: int        # at each end
     gate_pitch: int
     width: int
     height: int
     diffusion: list     # [[x0, y0], [x1, y1]]
     abutment: tuple = (0, 0)   # x of the lines a row neighbour may reach; the n-well margin lies outside
     shapes: list = field(default_factory=list)     # (layer, [[x0, y0], [x1, y1]])
-    pins: dict = field(default_factory=dict)       # met1 boxes of g, s, d, and b with dummy_tie "body"
+    pins: dict = field(default_factory=dict)       # met1 boxes by pin name
     edges: dict = field(default_factory=dict)      # layer -> its highest y, on the gate side
 
     @property
@@ -48,6 +47,12 @@ class Plan:
     @property
     def total_w(self):
         return self.w * self.fingers
+
+
+@dataclass(kw_only=True)
+class Plan(DiffusionPlan):
+    """One device, its gate contact row nearest the diffusion; pins g, s, d, and b with dummy_tie "body"."""
+    dummy_tie: str
 
 
 def _kind(kind):
@@ -84,6 +89,207 @@ def _grow_to_area(box, area_um2):
     return [[x0 - extra, y0], [x1 + extra, y1]]
 
 
+# SHARED GEOMETRY
+
+@dataclass(frozen=True)
+class Grid:
+    """Source/drain columns on one diffusion and the gates between them, x from its left edge."""
+    w: int
+    l: int
+    columns: int
+    cut: int            # licon size
+    to_gate: int
+    outer: int          # diffusion beyond the first and last column
+
+    @property
+    def gate_pitch(self):
+        return self.l + 2 * self.to_gate + self.cut
+
+    @property
+    def right(self):
+        return self.column_x(self.columns - 1) + self.cut + self.outer
+
+    @property
+    def stack(self):
+        """y of the licon cuts in each column."""
+        below = contacts.contact("licon_diff").below_end
+        return contacts.positions("licon_diff", below, self.w - below)
+
+    @property
+    def stack_top(self):
+        return self.stack[-1] + self.cut
+
+    @property
+    def pad_offset(self):
+        return contacts.snap((self.l - self.cut) // 2)
+
+    def column_x(self, index):
+        return self.outer + index * self.gate_pitch
+
+    def gate_x(self, index):
+        return self.column_x(index) + self.cut + self.to_gate
+
+
+def _grid(w, l, columns):
+    diff = contacts.contact("licon_diff")
+    to_gate = rule_nm("licon.11")
+    outer = max(diff.below_all, rule_nm("poly.7") - to_gate - diff.size)
+    return Grid(w=w, l=l, columns=columns, cut=diff.size, to_gate=to_gate, outer=outer)
+
+
+def _add(shapes, layer, x0, y0, x1, y1):
+    shapes.append((layer, [[x0, y0], [x1, y1]]))
+
+
+def _diffusion(shapes, grid):
+    _add(shapes, "diff", 0, 0, grid.right, grid.w)
+    for index in range(grid.columns):
+        for y in grid.stack:
+            _add(shapes, "licon1", grid.column_x(index), y, grid.column_x(index) + grid.cut, y + grid.cut)
+
+
+def _strap_rows(names):
+    """y of the mcon row of each met1 strap below the diffusion, nearest first."""
+    mcon = contacts.contact("mcon")
+    pitch = mcon.size + 2 * mcon.above_all + rule_nm("m1.2")
+    return {name: -(mcon.above_all + mcon.size) - order * pitch for order, name in enumerate(names)}
+
+
+def _terminal_columns(shapes, grid, first, nets, via_y, li_y):
+    """li and mcon of every column; returns the x of each net's mcon.
+
+    nets names the real columns from index first on, and li_y is where each net's li ends below.
+    The dummies' outer columns end at the via row of nets[0], the net they are shorted to.
+    """
+    diff = contacts.contact("licon_diff")
+    mcon = contacts.contact("mcon")
+    cut = grid.cut
+    last = first + len(nets) - 1
+    end_y = via_y[nets[0]]
+    vias = {name: [] for name in via_y}
+    for index in range(grid.columns):
+        x = grid.column_x(index)
+        if first <= index <= last:
+            name = nets[index - first]
+            vias[name].append(x)
+            _add(shapes, "mcon", x, via_y[name], x + cut, via_y[name] + mcon.size)
+            bottom = li_y[name]
+        else:
+            bottom = end_y
+        _add(shapes, "li1", x, bottom, x + cut, grid.stack_top + diff.above_end)
+
+    # Each dummy's outer diffusion joins its inner neighbour by li, so the dummy is shorted.
+    for start, end in ((0, first), (last, grid.columns - 1)):
+        _add(shapes, "li1", grid.column_x(start), end_y, grid.column_x(end) + cut, end_y + rule_nm("li.1"))
+    return vias
+
+
+def _strap(xs, y, size):
+    """met1 over a row of cuts of one size at y, grown to m1.6."""
+    mcon = contacts.contact("mcon")
+    box = [[min(xs) - mcon.above_end, y - mcon.above_all], [max(xs) + size + mcon.above_end, y + size + mcon.above_all]]
+    return _grow_to_area(box, rule("m1.6"))
+
+
+def _gate_rows(kind, w, stack_top):
+    """y of the gate contact row nearest the diffusion and of the row above it."""
+    diff = contacts.contact("licon_diff")
+    gate = contacts.contact("licon_poly")
+    mcon = contacts.contact("mcon")
+    near = max(w + rule_nm("licon.14"),
+               w + rule_nm("poly.4") + gate.below_end,
+               stack_top + rule_nm("licon.4") + gate.marker_all,
+               stack_top + diff.above_end + rule_nm("li.3"))
+    if kind == "pfet":
+        near = max(near, w + rule_nm("psd.5a") + rule_nm("licon.9"))
+    far = near + diff.size + max(2 * gate.below_end + rule_nm("poly.2"), rule_nm("li.3"), rule_nm("ct.2"),
+                                 2 * mcon.above_all + rule_nm("m1.2"))
+    return near, far
+
+
+def _runs(indices):
+    """Neighbouring gate indices in groups."""
+    groups = []
+    for index in indices:
+        if groups and groups[-1][-1] == index - 1:
+            groups[-1].append(index)
+        else:
+            groups.append([index])
+    return groups
+
+
+def _gate_contacts(shapes, grid, indices, y, strapped):
+    """Poly pads, licon and li on the gates at indices, with mcon when strapped; returns the cut x."""
+    gate = contacts.contact("licon_poly")
+    cut, l = grid.cut, grid.l
+    xs = [grid.gate_x(index) + grid.pad_offset for index in indices]
+    for run in _runs(indices):
+        run_xs = [grid.gate_x(index) + grid.pad_offset for index in run]
+        _add(shapes, "poly", min(min(run_xs) - gate.below_all, grid.gate_x(run[0])), y - gate.below_end,
+             max(max(run_xs) + cut + gate.below_all, grid.gate_x(run[-1]) + l), y + cut + gate.below_end)
+    li = _grow_to_area([[min(xs) - gate.above_end, y], [max(xs) + cut + gate.above_end, y + cut]], rule("li.6"))
+    _add(shapes, "li1", li[0][0], li[0][1], li[1][0], li[1][1])
+    for x in xs:
+        _add(shapes, "licon1", x, y, x + cut, y + cut)
+        if strapped:
+            _add(shapes, "mcon", x, y, x + cut, y + cut)
+    return xs
+
+
+def _tie_dummies(shapes, grid, outside, xs, y):
+    """The outermost column's li runs up past the gate rows to the dummy gates at y."""
+    x, cut = grid.column_x(outside), grid.cut
+    _add(shapes, "li1", x, grid.stack_top, x + cut, y + cut)
+    _add(shapes, "li1", min(x, min(xs)), y, max(x + cut, max(xs) + cut), y + cut)
+
+
+def _frame(kind, grid, shapes, pins, xs, low_y, high_y):
+    """Close the layout: npc over the gate rows, met1 pins, implant and well.
+
+    Returns the Plan fields of the outline and a function that moves a box to its lower left corner.
+    """
+    spec = KINDS[kind]
+    w, right = grid.w, grid.right
+    margin = contacts.contact("licon_poly").marker_all
+    _add(shapes, "npc", min(xs) - margin, low_y - margin, max(xs) + grid.cut + margin, high_y + grid.cut + margin)
+    for box in pins.values():
+        _add(shapes, "met1", box[0][0], box[0][1], box[1][0], box[1][1])
+
+    # OUTLINE, IMPLANT AND WELL
+    implant, enclosure = spec["implant"]
+    implant_margin = rule_nm(enclosure)
+    well_margin = rule_nm("difftap.8") if spec["well"] else 0
+    keep_left = min([-implant_margin] + [box[0][0] - _ceil((rule_nm(ROW_SPACING[layer]) + 1) // 2)
+                                         for layer, box in shapes])
+    keep_right = max([right + implant_margin] + [box[1][0] + _ceil((rule_nm(ROW_SPACING[layer]) + 1) // 2)
+                                                 for layer, box in shapes])
+    # A lone pfet needs its well margin at the sides too; in a row the neighbour's well covers it.
+    left, right = min(keep_left, -well_margin), max(keep_right, right + well_margin)
+    right += (right - left) % (2 * GRID_NM)
+    _add(shapes, implant, left, -implant_margin, right, w + implant_margin)
+    if spec["well"]:
+        low, high = -well_margin, w + well_margin
+        short = rule_nm("nwell.1") - (high - low)
+        if short > 0:
+            low -= _ceil((short + 1) // 2)
+            high += _ceil((short + 1) // 2)
+        _add(shapes, spec["well"], left, low, right, high)
+    bottom = min(box[0][1] for _layer, box in shapes)
+    top = max(box[1][1] for _layer, box in shapes)
+
+    def shift(box):
+        return [[box[0][0] - left, box[0][1] - bottom], [box[1][0] - left, box[1][1] - bottom]]
+
+    moved = [(layer, shift(box)) for layer, box in shapes]
+    edges = {}
+    for layer, box in moved:
+        edges[layer] = max(edges.get(layer, 0), box[1][1])
+    fields = {"width": right - left, "height": top - bottom, "diffusion": shift([[0, 0], [grid.right, w]]),
+              "abutment": (keep_left - left, keep_right - left), "shapes": moved,
+              "pins": {name: shift(box) for name, box in pins.items()}, "edges": edges}
+    return fields, shift
+
+
 # PLAN
 
 def check(kind, w_um, l_um, fingers, dummies, dummy_tie="terminal"):
@@ -109,150 +315,46 @@ def plan(kind, w_um, l_um, fingers=1, dummies=1, dummy_tie="terminal"):
     LVS then sees each dummy as an off device on s (or d), which the schematic must list.
     """
     w, l, fingers, dummies = check(kind, w_um, l_um, fingers, dummies, dummy_tie)
-    spec = KINDS[kind]
-    diff = contacts.contact("licon_diff")
+    grid = _grid(w, l, fingers + 2 * dummies + 1)
     gate = contacts.contact("licon_poly")
     mcon = contacts.contact("mcon")
-    cut = diff.size
-    to_gate = rule_nm("licon.11")
-    gate_pitch = l + 2 * to_gate + cut
-    columns = fingers + 2 * dummies + 1
-    outer = max(diff.below_all, rule_nm("poly.7") - to_gate - cut)
+    columns = grid.columns
     first, last = dummies, dummies + fingers
     shapes = []
 
-    def add(layer, x0, y0, x1, y1):
-        shapes.append((layer, [[x0, y0], [x1, y1]]))
-
-    def column_x(index):
-        return outer + index * gate_pitch
-
-    def gate_x(index):
-        return column_x(index) + cut + to_gate
-
-    def net(index):
-        index = min(max(index, first), last)
-        return "s" if (index - first) % 2 == 0 else "d"
-
     # DIFFUSION AND SOURCE/DRAIN CONTACTS
-    right = column_x(columns - 1) + cut + outer
-    add("diff", 0, 0, right, w)
-    stack = contacts.positions("licon_diff", diff.below_end, w - diff.below_end)
-    stack_top = stack[-1] + cut
-    for index in range(columns):
-        for y in stack:
-            add("licon1", column_x(index), y, column_x(index) + cut, y + cut)
+    _diffusion(shapes, grid)
 
     # SOURCE AND DRAIN STRAPS BELOW
-    s_via = -(mcon.above_all + mcon.size)
-    s_strap = [s_via - mcon.above_all, 0]
-    d_top = s_strap[0] - rule_nm("m1.2")
-    d_via = d_top - mcon.above_all - mcon.size
-    d_strap = [d_via - mcon.above_all, d_top]
-    vias = {"s": [], "d": []}
-    for index in range(columns):
-        x = column_x(index)
-        if first <= index <= last:
-            name = net(index)
-            bottom = s_via if name == "s" else d_via
-            vias[name].append(x)
-            add("mcon", x, bottom, x + cut, bottom + mcon.size)
-        else:
-            bottom = s_via
-        add("li1", x, bottom, x + cut, stack_top + diff.above_end)
-
-    # Each dummy's outer diffusion joins its inner neighbour by li, so the dummy is shorted.
-    for start, end in ((0, first), (last, columns - 1)):
-        add("li1", column_x(start), s_via, column_x(end) + cut, s_via + rule_nm("li.1"))
-
-    pins = {}
-    for name, (y0, y1) in (("s", s_strap), ("d", d_strap)):
-        box = [[min(vias[name]) - mcon.above_end, y0], [max(vias[name]) + cut + mcon.above_end, y1]]
-        pins[name] = _grow_to_area(box, rule("m1.6"))
+    via_y = _strap_rows(("s", "d"))
+    nets = ["s" if index % 2 == 0 else "d" for index in range(fingers + 1)]
+    vias = _terminal_columns(shapes, grid, first, nets, via_y, via_y)
+    pins = {name: _strap(vias[name], via_y[name], mcon.size) for name in ("s", "d")}
 
     # GATE AND DUMMY-GATE ROWS ABOVE
-    gate_y = max(w + rule_nm("licon.14"),
-                 w + rule_nm("poly.4") + gate.below_end,
-                 stack_top + rule_nm("licon.4") + gate.marker_all,
-                 stack_top + diff.above_end + rule_nm("li.3"))
-    if kind == "pfet":
-        gate_y = max(gate_y, w + rule_nm("psd.5a") + rule_nm("licon.9"))
-    dummy_y = gate_y + cut + max(2 * gate.below_end + rule_nm("poly.2"), rule_nm("li.3"), rule_nm("ct.2"),
-                                 2 * mcon.above_all + rule_nm("m1.2"))
-    offset = contacts.snap((l - cut) // 2)
+    gate_y, dummy_y = _gate_rows(kind, w, grid.stack_top)
 
-    def contact_row(indices, y, poly_top, vias):
-        xs = [gate_x(index) + offset for index in indices]
+    def contact_row(indices, y, strapped):
         for index in indices:
-            add("poly", gate_x(index), -rule_nm("poly.8"), gate_x(index) + l, poly_top)
-        add("poly", min(min(xs) - gate.below_all, gate_x(indices[0])), y - gate.below_end,
-            max(max(xs) + cut + gate.below_all, gate_x(indices[-1]) + l), y + cut + gate.below_end)
-        li = _grow_to_area([[min(xs) - gate.above_end, y], [max(xs) + cut + gate.above_end, y + cut]],
-                           rule("li.6"))
-        add("li1", li[0][0], li[0][1], li[1][0], li[1][1])
-        for x in xs:
-            add("licon1", x, y, x + cut, y + cut)
-            if vias:
-                add("mcon", x, y, x + cut, y + cut)
-        return xs
+            _add(shapes, "poly", grid.gate_x(index), -rule_nm("poly.8"), grid.gate_x(index) + l,
+                 y + grid.cut + gate.below_end)
+        return _gate_contacts(shapes, grid, indices, y, strapped)
 
-    real = contact_row(list(range(first, last)), gate_y, gate_y + cut + gate.below_end, True)
-    box = [[min(real) - mcon.above_end, gate_y - mcon.above_all],
-           [max(real) + cut + mcon.above_end, gate_y + cut + mcon.above_all]]
-    pins["g"] = _grow_to_area(box, rule("m1.6"))
+    real = contact_row(list(range(first, last)), gate_y, True)
+    pins["g"] = _strap(real, gate_y, grid.cut)
     dummy_xs = []
     for group, outside in ((range(0, first), 0), (range(last, columns - 1), columns - 1)):
-        xs = contact_row(list(group), dummy_y, dummy_y + cut + gate.below_end, dummy_tie == "body")
+        xs = contact_row(list(group), dummy_y, dummy_tie == "body")
         dummy_xs += xs
         if dummy_tie == "terminal":
-            # The outermost column's li runs up past the gate row to the dummy gates.
-            x = column_x(outside)
-            add("li1", x, stack_top, x + cut, dummy_y + cut)
-            add("li1", min(x, min(xs)), dummy_y, max(x + cut, max(xs) + cut), dummy_y + cut)
+            _tie_dummies(shapes, grid, outside, xs, dummy_y)
     if dummy_tie == "body":
-        box = [[min(dummy_xs) - mcon.above_end, dummy_y - mcon.above_all],
-               [max(dummy_xs) + cut + mcon.above_end, dummy_y + cut + mcon.above_all]]
-        pins["b"] = _grow_to_area(box, rule("m1.6"))
-    every = real + dummy_xs
-    margin = gate.marker_all
-    add("npc", min(every) - margin, gate_y - margin, max(every) + cut + margin, dummy_y + cut + margin)
-    for box in pins.values():
-        add("met1", box[0][0], box[0][1], box[1][0], box[1][1])
+        pins["b"] = _strap(dummy_xs, dummy_y, grid.cut)
 
-    # OUTLINE, IMPLANT AND WELL
-    implant, enclosure = spec["implant"]
-    implant_margin = rule_nm(enclosure)
-    well_margin = rule_nm("difftap.8") if spec["well"] else 0
-    keep_left = min([-implant_margin] + [box[0][0] - _ceil((rule_nm(ROW_SPACING[layer]) + 1) // 2)
-                                         for layer, box in shapes])
-    keep_right = max([right + implant_margin] + [box[1][0] + _ceil((rule_nm(ROW_SPACING[layer]) + 1) // 2)
-                                                 for layer, box in shapes])
-    # A lone pfet needs its well margin at the sides too; in a row the neighbour's well covers it.
-    left, right = min(keep_left, -well_margin), max(keep_right, right + well_margin)
-    right += (right - left) % (2 * GRID_NM)
-    add(implant, left, -implant_margin, right, w + implant_margin)
-    if spec["well"]:
-        low, high = -well_margin, w + well_margin
-        short = rule_nm("nwell.1") - (high - low)
-        if short > 0:
-            low -= _ceil((short + 1) // 2)
-            high += _ceil((short + 1) // 2)
-        add(spec["well"], left, low, right, high)
-    bottom = min(box[0][1] for _layer, box in shapes)
-    top = max(box[1][1] for _layer, box in shapes)
-
-    def shift(box):
-        return [[box[0][0] - left, box[0][1] - bottom], [box[1][0] - left, box[1][1] - bottom]]
-
-    result = Plan(kind=kind, w=w, l=l, fingers=fingers, dummies=dummies, dummy_tie=dummy_tie,
-                  gate_pitch=gate_pitch, width=right - left, height=top - bottom,
-                  diffusion=shift([[0, 0], [column_x(columns - 1) + cut + outer, w]]),
-                  abutment=(keep_left - left, keep_right - left))
-    result.shapes = [(layer, shift(box)) for layer, box in shapes]
-    result.pins = {name: shift(box) for name, box in pins.items()}
-    for layer, box in result.shapes:
-        result.edges[layer] = max(result.edges.get(layer, 0), box[1][1])
-    return result
+    # OUTLINE
+    fields, _shift = _frame(kind, grid, shapes, pins, real + dummy_xs, gate_y, dummy_y)
+    return Plan(kind=kind, w=w, l=l, fingers=fingers, dummies=dummies, dummy_tie=dummy_tie,
+                gate_pitch=grid.gate_pitch, **fields)
 
 
 def row_offset(first, second=None):
@@ -295,13 +397,17 @@ def draw(design, layout, origin=(0, 0), gate_side="top", prefix=""):
     and b (the dummy gates) when the plan ties them to the body. gate_side "bottom" mirrors the
     device, so the gate and dummy-gate rows sit below the diffusion.
     """
+    return _draw(design, layout, origin, gate_side, prefix, layout.kind)
+
+
+def _draw(design, layout, origin, gate_side, prefix, cellname):
     if gate_side not in GATE_SIDES:
         raise TechError(f"gate_side {gate_side!r} is neither top nor bottom")
     origin = _origin(origin)
     mirror = gate_side == "bottom"
     rects = [lo.Rect(xy=_transform(box, origin, mirror, layout.height), layer=[layer, "drawing"])
              for layer, box in layout.shapes]
-    group(design, f"{prefix}{layout.kind}", layout.kind, rects)
+    group(design, f"{prefix}{cellname}", cellname, rects)
     return {name: _transform(box, origin, mirror, layout.height) for name, box in layout.pins.items()}
 
 
@@ -351,14 +457,20 @@ def body_tap(layout, origin=(0, 0), gate_side="top"):
 
 def write_device(path, kind, w_um, l_um, fingers=1, dummies=1, cellname="mos", dummy_tie="terminal"):
     """One device with its body tap and pins D, G, S and B; nothing is written if a check fails."""
+    layout = plan(kind, w_um, l_um, fingers, dummies, dummy_tie)
+    return _write(path, cellname, layout, draw, {"D": "d", "G": "g", "S": "s"})
+
+
+def _write(path, cellname, layout, draw_layout, names):
+    """A planned layout with its body tap and met1 pins, names mapping each pin to its box in the plan."""
     from domino import gds
     from domino.primitives.cap_array import add_pins
 
-    layout = plan(kind, w_um, l_um, fingers, dummies, dummy_tie)
     design = lo.Design(name=cellname, libname="domino")
-    pins = draw(design, layout)
+    pins = draw_layout(design, layout)
     rects, tap, _outline = body_tap(layout)
     group(design, "body_tap", "body_tap", rects)
-    names = {"D": pins["d"], "G": pins["g"], "S": pins["s"], "B": tap}
-    add_pins(design, names, {net: "met1" for net in names})
+    boxes = {net: pins[name] for net, name in names.items()}
+    boxes["B"] = tap
+    add_pins(design, boxes, {net: "met1" for net in boxes})
     return gds.write(design, path, cellname)

@@ -238,15 +238,21 @@ ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) ab
                    r"cannot open|mismatched|^Too (few|many) parameters|[Uu]nknown (model|subckt|parameter)", re.M)
 
 
-def run_decks(decks, folder, analyses=2):
+def run_decks(decks, folder, analyses=2, reuse=False):
     """Runs every deck in its own folder, one ngspice thread each, all at once.
 
-    Each deck must run the given number of analyses at every temperature, in order."""
+    Each deck must run the given number of analyses at every temperature, in order. With reuse,
+    a folder whose deck is the same text and whose log holds a finished run is read again
+    rather than run again."""
     if not shutil.which("ngspice"):
         raise SizingError("ngspice is not on PATH")
     jobs = {}
     for name, text in decks.items():
         run = Path(folder) / name
+        if reuse and (run / "deck.sp").is_file() and (run / "deck.sp").read_text() == text \
+                and (run / "ngspice.log").is_file():
+            jobs[name] = (run, None, None)
+            continue
         run.mkdir(parents=True, exist_ok=True)
         for old in run.glob("*.raw"):
             old.unlink()
@@ -257,13 +263,16 @@ def run_decks(decks, folder, analyses=2):
                                                  env=dict(os.environ, OMP_NUM_THREADS="1")))
     failed = []
     for name, (run, log, process) in jobs.items():
-        try:
-            code = process.wait(timeout=TIMEOUT)
-        except subprocess.TimeoutExpired:
-            process.kill()
-            process.wait()
-            code = "timeout"
-        log.close()
+        if process is None:
+            code = 0
+        else:
+            try:
+                code = process.wait(timeout=TIMEOUT)
+            except subprocess.TimeoutExpired:
+                process.kill()
+                process.wait()
+                code = "timeout"
+            log.close()
         text = (run / "ngspice.log").read_text(errors="replace")
         error = ERROR.search(text)
         if code != 0 or error:

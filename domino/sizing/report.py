@@ -1,5 +1,6 @@
 import json
 
+from . import comparator as cp
 from . import rdac as rd
 from .kit import CORNERS, MIM_DEVICE, RESISTOR_DEVICE, SEGMENT_DEVICE
 from .unitcap import CARRY_UNITS, UNITS, VT, ArrayGeometry, lsb_per_unit
@@ -85,14 +86,16 @@ def rdac_numbers(rdac):
     }
 
 
-def to_json(sizing, rdac=None):
+def to_json(sizing, rdac=None, comparator=None):
     table = numbers(sizing)
     if rdac is not None:
         table["rdac"] = rdac_numbers(rdac)
+    if comparator is not None:
+        table["comparator"] = comparator_numbers(comparator)
     return json.dumps(table, indent=2) + "\n"
 
 
-def summary(sizing, rdac=None):
+def summary(sizing, rdac=None, comparator=None):
     text = (
         f"unit {sizing.w:.2f} um x {sizing.w:.2f} um, set by the {sizing.bound} target\n"
         f"C_unit {sizing.c_unit_ff['nom']:.2f} fF, C per side {sizing.c_side_pf['nom']:.3f} pF (nominal)\n"
@@ -106,10 +109,18 @@ def summary(sizing, rdac=None):
             f"{rdac.worst_move(rd.SIZING_POINT)[0] * 1e9:.1f} ns at ss, 1.62 V, -40 C (target {rdac.target * 1e9:.0f} ns)\n"
             f"rdac sizing took {rdac.seconds:.1f} s\n"
         )
+    if comparator is not None:
+        key, slowest = comparator.worst("decision_ns")
+        noisy, sigma = comparator.worst("sigma_v")
+        text += (
+            f"comparator noise capacitors L {comparator.sizes['noise_cap'].l:g} um, sigma {sigma * 1e6:.0f} uV at "
+            f"{point_text(noisy)}, slowest decision {slowest:.2f} ns at {point_text(key)}\n"
+            f"comparator sizing took {comparator.seconds:.1f} s\n"
+        )
     return text
 
 
-def render(kit, sizing, geometry=ArrayGeometry(), dnl_limit=0.9, sigmas=4, cp_target=0.03, rdac=None):
+def render(kit, sizing, geometry=ArrayGeometry(), dnl_limit=0.9, sigmas=4, cp_target=0.03, rdac=None, comparator=None):
     numerator, offset = kit.sidewall
     reason = {
         "parasitic": f"The parasitic target sets the size. Mismatch alone would allow {sizing.w_mismatch:.2f} um.",
@@ -174,7 +185,11 @@ The sampled noise is sqrt(2kT/C), differential, with C the nominal capacitance p
 |---|---|---|
 {noise_rows}
 """
-    return text if rdac is None else text + "\n" + render_rdac(rdac)
+    if rdac is not None:
+        text += "\n" + render_rdac(rdac)
+    if comparator is not None:
+        text += "\n" + render_comparator(comparator)
+    return text
 
 
 # RESISTOR DAC
@@ -362,4 +377,91 @@ The drops across the two switches shorten every tap step by the same fraction, (
 | Switch | Device | R at the sizing point (ohm) | Drop at {rd.STRING_CURRENT * 1e6:g} uA (mV) | Off at fast_cold, 125 C (nA) | Off, worst of every corner and temperature (nA) |
 |---|---|---|---|---|---|
 {pd_rows}
+"""
+
+
+# COMPARATOR
+
+def comparator_numbers(comparator):
+    points = {}
+    for (process, vdd, temp), result in sorted(comparator.results.items()):
+        fault = comparator.fault[process, vdd, temp]
+        points[f"{process}_{vdd:g}_{temp}"] = rounded({
+            "decision_ns": result.decision_ns, "fault_decision_ns": fault.decision_ns,
+            "sigma_uv": result.sigma_v * 1e6, "gamma": result.gamma, "window_ps": result.window_ps,
+            "gm_weighted_ms": result.gm_weighted * 1e3})
+    slowest, noisiest = comparator.worst("decision_ns"), comparator.worst("sigma_v")
+    return {
+        "ports": list(cp.PORTS),
+        "devices": comparator.devices(),
+        "noise_cap_l_um": comparator.sizes["noise_cap"].l,
+        "noise_cap_candidates_uv": {f"{length:g}": rounded(sigma * 1e6) for length, sigma in comparator.candidates.items()},
+        "decision_ns_worst": rounded(slowest[1]),
+        "sigma_uv_worst": rounded(noisiest[1] * 1e6),
+        "tail_fault_slow_down": [rounded(ratio) for ratio in comparator.slow_down()],
+        "points": points,
+    }
+
+
+def point_text(key):
+    process, vdd, temp = key
+    return f"{process}, {vdd:g} V, {temp} C"
+
+
+def render_comparator(comparator):
+    sizes = comparator.sizes
+    slowest_key, slowest = comparator.worst("decision_ns")
+    noisiest_key, noisiest = comparator.worst("sigma_v")
+    low, high = comparator.slow_down()
+    fault_key, fault_slowest = comparator.worst("decision_ns", comparator.fault)
+    device_rows = "\n".join(
+        f"| {name} | {size.w:g} | {size.l:g} | {size.fingers} | {size.w * size.fingers:g} |"
+        for name, size in sizes.items())
+    candidate_rows = "\n".join(
+        f"| {length:g} | {sigma * 1e6:.0f} |{' chosen |' if length == sizes['noise_cap'].l else ' |'}"
+        for length, sigma in comparator.candidates.items())
+    decision_rows = "\n".join(
+        f"| {vdd:g} | " + " | ".join(f"{comparator.results['ss', vdd, temp].decision_ns:.2f}" for temp in cp.TEMPERATURES)
+        + " | " + " | ".join(f"{comparator.fault['ss', vdd, temp].decision_ns:.2f}" for temp in cp.TEMPERATURES) + " |"
+        for vdd in cp.SUPPLIES)
+    noise_rows = "\n".join(
+        f"| {point_text(key)} | {result.gamma:.2f} | {result.window_ps:.0f} | {result.gm_weighted * 1e3:.2f} "
+        f"| {result.sigma_v * 1e6:.0f} | {result.decision_ns:.2f} |"
+        for key, result in sorted(comparator.results.items()))
+    temps = " | ".join(f"{temp} C" for temp in cp.TEMPERATURES)
+    return f"""# Comparator
+
+The comparator is a StrongARM latch on VDDD with an nfet input pair, followed by an inverter on each latch output and an SR latch of two NOR gates. The inverters load X and Y equally whatever the SR latch holds. Without them, a NAND latch on X and Y decided the 0.22 mV test input wrongly on the kit's models, because the Miller capacitance of its inputs depends on the state it holds. An nfet capacitor from each of P and Q to VSS sets the charge that the input pair must move before the latch engages, and with it the noise.
+
+| Size | W a finger (um) | L (um) | Fingers | W (um) |
+|---|---|---|---|---|
+{device_rows}
+
+The sizing simulates the schematic at tt, ss and ff, at {", ".join(f"{vdd:g}" for vdd in cp.SUPPLIES)} V and at {", ".join(f"{temp}" for temp in cp.TEMPERATURES)} C, {cp.CYCLES} cycles of a 40 MHz clock with a {cp.INPUT_V * 1e3:.2f} mV differential input whose sign alternates, so every decision moves the SR latch. The supply follows VDDD, the input common mode is VDDD / 2 and each output carries 5 fF.
+
+## Noise
+
+During integration the input pair's drain current noise charges P and Q along with the signal. With S = 4kT gamma gm for each device, the differential input-referred variance is 4kT gamma / G, where G is the integral of the input device's gm over the integration window. The window runs from the clock's rising edge until X or Y falls one pfet threshold below VDDD, when the cross-coupled pfets engage. gm and the pfet threshold are read from the transient at every timepoint. gamma is S_id / (4kT gm) from an ngspice noise analysis at {cp.NOISE_FREQUENCY / 1e9:g} GHz of the input device alone, biased with its gate at VDDD / 2, its source at 0.1 V and its drain 0.25 V below VDDD, which is the pair at the start of integration. The kit gives gamma near 2 there and near 1.3 in weak inversion, so the strong-inversion value is the conservative one.
+
+The noise capacitors are the shortest of the candidates whose worst sigma over the range stays below {cp.NOISE_TARGET_V * 1e6:.0f} uV, against the {cp.NOISE_LIMIT_V * 1e6:.0f} uV of the plan. The 50 uV in hand covers the single bias point of gamma and the hard end of the window. The second method, a transient run with noise sources at the inputs, is compared with this one in doc/comparator.md.
+
+| Noise capacitor L (um) | Worst sigma (uV rms) | |
+|---|---|---|
+{candidate_rows}
+
+The worst sigma is {noisiest * 1e6:.0f} uV at {point_text(noisiest_key)}.
+
+| Point | gamma | Window (ps) | gm, weighted (mS) | sigma (uV rms) | Decision (ns) |
+|---|---|---|---|---|---|
+{noise_rows}
+
+## Decision time
+
+The decision time runs from the clock's rising edge to the SR latch output crossing VDDD / 2. The slowest point of the range is {point_text(slowest_key)}, at {slowest:.2f} ns against {cp.DECISION_NS} ns. At the slow corner cold is slower than hot.
+
+| ss, VDDD (V) | {temps} | tail x {cp.TAIL_FAULT}, {temps} |
+|---|---|---|---|---|---|---|
+{decision_rows}
+
+With the tail {cp.TAIL_FAULT} times longer (the comparator_tail_long fault) the comparator is {low:.2f} to {high:.2f} times slower over the range, and its slowest decision is {fault_slowest:.2f} ns at {point_text(fault_key)}. Whether that costs SNDR at 40 MHz is for the fft bench.
 """

@@ -118,6 +118,12 @@ LISTED_RULES = {
     "licon.1c": 2.0,     # licon slot length on a poly resistor
     "licon.2c": 0.51,    # licon slots on a poly resistor, long edges facing
     "P+ poly.1a": 0.35,  # xhrpoly width in Magic, which also bounds the body length
+
+    # Deep n-well. The KLayout deck checks the spacing as its dnwell.2 and leaves nwell.5 and
+    # nwell.7 to Magic, whose forms the parser does not keep.
+    "dnwell.3": 6.3,     # deep n-well spacing
+    "nwell.5": 0.4,      # n-well enclosure of deep n-well, outside its edge
+    "nwell.7": 4.5,      # n-well to deep n-well; Magic checks it whatever the nets
 }
 
 

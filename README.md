@@ -33,6 +33,15 @@ The first form of the analog part (sar_analog) places the rdac below the middle 
 | VREFP, VREFN, EN, EN_B, SP<t>, SN<t>, SPB<t>, SNB<t>, VDDA | as on the rdac |
 | VSS | the outer ring, the cdac's shields and ground bus, the rdac's rings |
 
+The comparator (comparator) is a StrongARM latch on VDDD. Its nfet input pair is a common-centroid pair with dummies, and a four-finger nfet capacitor from each of its drains to VSS sets the charge that the pair integrates before the latch engages, which sets the noise. An inverter on each latch output feeds an SR latch of two NOR gates, so X and Y carry the same load whatever the SR latch holds, and two inverters buffer the clock. The StrongARM nfets sit in an isolated p-well inside a deep n-well on VDDD, with a p+ ring to VSS as the well's tap. The sizes come from domino.sizing (doc/sizing.md), and the schematic is an xschem drawing that blocks/comparator/schematic.py writes from them and xschem netlists. The two halves mirror about the cell's vertical axis, except the reset pfets on the right, which are translated copies of those on the left: Magic gives the end columns of a mirrored diffusion strip unequal drain areas, which left P and X 0.125 um2 of junction heavier than Q and Y, about 0.15 mV of offset. The clock drop on the right then sits 200 nm off its mirror position, a distance fitted to the extracted couplings at the present sizing, and VDDD shields on met1 and met2 keep the clock buffer's wiring off X and Y. The extracted comparator's nominal offset is 0.048 mV at tt, 27 C, and was 0.32 mV before these changes.
+
+| comparator pin | Use |
+|---|---|
+| INP, INN | inputs, from the top plates |
+| CLK | 40 MHz clock; the comparator resets while it is low and decides on its rising edge |
+| OUTP, OUTN | SR latch outputs; OUTP high means INP above INN, held through the reset |
+| VDDD, VSS | supply and ground; VDDD also biases the deep n-well |
+
 The static linearity of the hybrid DAC is found by the linearity bench on the extracted sar_analog. It drives one bottom plate at a time with a 1 kHz AC source and reads both top plates, which gives every group's weight on the differential top-plate voltage, parasitics included. It then selects each tap on both outputs (tap k on P with tap 32 - k on N) and reads the LSB bottom plates at the operating point, once with the outputs open and once loaded to 0 V through 1 GOhm, so that a tap switch that never closes stops the bench. The behavioural SAR loop (domino.analysis.linearity) takes these weights and tap voltages through VCM-based switching (bit 11 is the sign of the held input, each of the next seven decisions moves one group from VCM to VT on one side and to VB on the other, and the last four move the LSB capacitors by 8, 4, 2 and 1 taps) and finds the transition of every one of the 4096 codes, from which DNL and INL follow with the end-point fit. The tap steps run from VREFN through taps 1 to 31 to VREFP, each over VT / 32, so the power-down switches are in the end steps. Cp / C is 2 / (sum of both sides' weights) - 1, the amount by which the differential full scale shrinks, and doc/sar_analog.md compares it with the sum of the extracted top-plate capacitances.
 
 ## Use
@@ -42,7 +51,7 @@ make          # venv, sizing, netlists and layouts of every cell
 make test     # make, then pytest, then signoff run, then the open items
 ```
 
-`make` needs python3 (3.11 or newer), rsync and `PDK_ROOT` pointing at the folder that holds sky130A. It installs the project and its Python packages into `.venv`. laygo2 0.6.9 comes from PyPI and imports NumPy, PyYAML and matplotlib without declaring them, so pyproject.toml lists all three. `make lock` copies the locked specification from the shared folder, and `make bench` times the cdac generation. `make long` runs the linearity bench with 200 mismatch samples outside CI, `make crossings` runs it at the corners of the specification's range that the three sign-off corners leave out, and `make sar_analog-report` writes doc/sar_analog.md from the last runs.
+`make` needs python3 (3.11 or newer), rsync, ngspice, xschem and `PDK_ROOT` pointing at the folder that holds sky130A. It installs the project and its Python packages into `.venv`. laygo2 0.6.9 comes from PyPI and imports NumPy, PyYAML and matplotlib without declaring them, so pyproject.toml lists all three. `make lock` copies the locked specification from the shared folder, and `make bench` times the cdac generation. `make long` runs the linearity bench with 200 mismatch samples outside CI, `make crossings` runs it and the comparator benches at the corners of the specification's range that the three sign-off corners leave out, `make comparator-noise` finds the comparator's noise by a transient run with noise sources, and `make sar_analog-report` and `make comparator-report` write doc/sar_analog.md and doc/comparator.md from the last runs.
 
 ## Sign-off
 
@@ -59,15 +68,16 @@ The project needs the machine's `signoff` command, with Magic, Netgen, KLayout a
 | Path | Holds |
 |---|---|
 | domino/tech | SKY130 layers, rules, routing grids and via templates for laygo2 |
-| domino/primitives | generators: cap_array, resistor_string, mos, tgate, guard_ring |
+| domino/primitives | generators: cap_array, resistor_string, mos, tgate, guard_ring, diff_pair, deep_nwell |
 | domino/sizing | sizing code; writes doc/sizing.md and build/sizing/sizing.json |
 | domino/gds.py | GDS output of laygo2 designs, pins and boxes of written cells, placement of cells into a top cell |
 | domino/draw.py | rectangles and via stacks shared by the generators |
 | domino/extracted.py | capacitance and MIM units read from extracted netlists, for the reports |
-| domino/analysis | settling time from ngspice waveforms, the behavioural SAR loop with DNL and INL |
+| domino/analysis | settling time from ngspice waveforms, the behavioural SAR loop with DNL and INL, comparator decision time, capture and S-curve fit |
 | blocks/cdac | group list, layout generator, netlist script and its output cdac.spice, extraction report |
 | blocks/rdac | tap list, layout generator, netlist script and its output rdac.spice, the rdac_settle deck with the script that writes it, its post-processor and report |
 | blocks/sar_analog | pin list, layout generator, netlist script and its output sar_analog.spice, the linearity bench and its report |
+| blocks/comparator | schematic script with its xschem schematic, symbol and netlist, layout generator, the decision, capture, offset and ripple benches with their post-processors, the transient noise run and the report |
 | tests | pytest; tests/faults holds the planted faults |
 | doc | sizing and extraction reports, design review table, CI timing |
 
@@ -107,6 +117,16 @@ The figures below come from `make test` on this machine.
 | parasitic_ratio | 2.99 % at tt, 2.58 % at slow_hot, 3.50 % at fast_cold (row 5 %) | `signoff run signoff/sar_core.toml` |
 | linearity at the crossing corners | DNL within +0.18 and -0.17 LSB, tap steps 0.987 to 1.043 | `make crossings`, doc/sar_analog.md |
 | faults msb_unit_deleted, rdac_taps_shorted_design | caught by spec:dnl_min (-1 LSB) and spec:rdac_step_min (0 of VT / 32) | `signoff run signoff/sar_core.toml` |
+| comparator sizing | nfet noise capacitors 4 um x 2 um; modelled noise 187 uV at worst (ff, 1.8 V, 125 C); slowest decision 3.15 ns at ss, 1.62 V, -40 C, on the schematic | `python -m domino.sizing`, doc/sizing.md |
+| comparator noise, transient method | 213 uV rms (standard error 15 uV) at ff, 1.8 V, 125 C, 1.14 times the modelled figure | `make comparator-noise`, doc/comparator.md |
+| comparator DRC, LVS, extraction | pass, 29 transistors, 887 um2 | `signoff run signoff/sar_core.toml` |
+| comparator_decision, 0.22 mV beyond the trip point | 5.09 ns at worst, slow_hot, -40 C (row 6.25 ns) | same run, doc/comparator.md |
+| comparator_capture, dfxtp_1 on the falling edge of a 45 % clock | no wrong bit at any corner and temperature | same run |
+| comparator_offset, 40 samples at tt | sigma 2.6 mV, largest 7.4 mV at 125 C (row 10 mV); nominal 0.033 to 0.067 mV | same run |
+| comparator_current at 40 MHz | 28.2 uA at worst, fast_cold, 125 C (row 30 uA) | same run |
+| comparator_kickback, comparator_ripple | 0.011 uV left after reset; no offset shift found at a 3.9 uV step | same run |
+| comparator at the crossing corners | decision 5.09 ns at worst (ss, 1.62 V, -40 C), current 24.4 uA at worst | `make crossings`, doc/comparator.md |
+| fault comparator_tail_long_timing | caught by spec:comparator_decision (11.64 ns at slow_hot) | `signoff run signoff/sar_core.toml` |
 
 The extracted wiring from the top plate to each group is within 2.7 % per unit across the groups (doc/cdac.md). At the major carry it leaves a systematic error of -0.08 LSB on each side, about -0.16 LSB differential. The linearity bench finds -0.150 LSB at code 2047 on the nominal extracted sar_analog, which mismatch adds to. We tried cutting each bottom plate back to 0.14 um above its capacitor, so that the last row sits clear of the joiner bar. The per-unit spread fell to 1.1 %, but the carry error grew to -0.11 LSB a side and Cp/C rose from 2.99 % to 3.04 % (same signoff run and report), so the plates stay as drawn.
 
