@@ -29,7 +29,7 @@ First review
      - A decision arriving 12.5 ns after the rising edge meets the register's capture and the comparator's reset, so setup slack is negative.
      - serious
      - SR latch after the StrongARM, 8 ns decision budget, 50 % duty cycle within 5 %.
-     - Comparator side: the comparator bench in ``signoff run signoff/sar_core.toml`` reads OUTP with a sky130_fd_sc_hd__dfxtp_1 clocked on the falling edge of a 45 % clock, the earliest that the duty cycle allows, after eight decisions of alternating sign at 0.22 mV beyond the comparator's own trip point. Row comparator_capture holds no wrong bit at every corner at -40 C, 27 C and 125 C, and comparator_decision 6.25 ns, met at worst by 5.09 ns at slow_hot, -40 C on the extracted cell (doc/comparator.md). Open: the timing side, in the sar_logic sign-off.
+     - Comparator side: the comparator bench in ``signoff run signoff/sar_core.toml`` reads OUTP with a sky130_fd_sc_hd__dfxtp_1 clocked on the falling edge of a 45 % clock, the earliest that the duty cycle allows, after nine decisions of alternating sign, each a quarter LSB beyond the comparator's own trip point. Row comparator_capture holds no wrong bit at every corner at -40 C, 27 C and 125 C, and comparator_decision 6.25 ns, met at worst by 5.11 ns at slow_hot, -40 C on the extracted cell (doc/comparator.md). Open: the timing side, in the sar_logic sign-off.
    * - R4
      - The top-plate parasitic shrinks every DAC step against the input, so a -0.5 dBFS input clips once Cp/C passes 5.9 %. The plan had no Cp budget.
      - serious
@@ -39,7 +39,7 @@ First review
      - The comparator's margin was limited so that a four-times-longer tail would fail, and its speed was budgeted at slow_hot although it is slowest at ss, -40 C, 1.62 V.
      - serious
      - Sized for noise and 6.25 ns at the slowest point of the range; no margin chosen for a fault.
-     - domino.sizing sweeps the schematic over tt, ss and ff, 1.62, 1.8 and 1.98 V and -40, 27 and 125 C (doc/sizing.md). The noise capacitors are chosen for 200 uV of modelled noise (187 uV at worst), and the slowest decision is 3.15 ns at ss, 1.62 V, -40 C, colder being slower at the slow corner. The extracted cell decides in 5.09 ns at worst, at slow_hot, -40 C. With the tail four times longer the sizing finds the comparator 2.38 to 2.68 times slower. Fault comparator_tail_long_timing (that tail in layout and schematic) is caught by spec:comparator_decision in ``signoff run signoff/sar_core.toml``, at 11.64 ns at slow_hot, 27 C, which is also past the 11.25 ns high phase of the 45 % clock. The SNDR version stays open with the fft bench.
+     - domino.sizing sweeps the schematic over tt, ss and ff, 1.62, 1.8 and 1.98 V and -40, 27 and 125 C (doc/sizing.md). The noise capacitors are chosen for 200 uV of modelled noise (187 uV at worst), and the slowest decision is 3.15 ns at ss, 1.62 V, -40 C, colder being slower at the slow corner. The extracted cell decides in 5.11 ns at worst, at slow_hot, -40 C. With the tail four times longer the sizing finds the comparator 2.38 to 2.68 times slower. Fault comparator_tail_long_timing (that tail in layout and schematic) is caught by spec:comparator_decision in ``signoff run signoff/sar_core.toml``, at 11.68 ns at slow_hot, 27 C, which is also past the 11.25 ns high phase of the 45 % clock. The SNDR version stays open with the fft bench.
    * - R6
      - Mid-rail switches stop conducting at ss, 1.62 V, -40 C (290 to 740 kOhm for a small transmission gate), so the tap tree and VCM switches would not settle.
      - serious
@@ -109,7 +109,7 @@ These cases were found by reading the plan. None of the parts they concern is bu
      - The ripple row runs without mismatch, so ripple moves both comparator halves together and the SNDR drop is near 0 dB for almost any comparator. The 5 MHz ripple sampled at 2 MS/s aliases to 1 MHz, bin 64 of the 128-point record, which a sum over bins 1 to 63 leaves out.
      - serious
      - The clean and ripple FFTs run with the same fixed 3-sigma mismatch in the comparator's input pair and latch, and bin 64 counts as noise in SNDR.
-     - open: fft bench and its tests (a record with a tone in bin 64 must lower SNDR), under the locked ripple_sndr_drop row. The comparator's own ripple row also runs without mismatch. Ten mismatch samples of the comp_ripple bench at tt, 27 C on the extracted cell moved the offset by at most 5.9 uV over eight phases of the ripple, with a bisection step of 3.9 uV (``signoff sim signoff/sar_core.toml comp_ripple --samples 10``, outside CI).
+     - open: fft bench and its tests (a record with a tone in bin 64 must lower SNDR), under the locked ripple_sndr_drop row. The comparator's own ripple row also runs without mismatch. Ten mismatch samples of the comp_ripple bench at tt, 27 C on the extracted cell moved the offset by at most 4.9 uV over eight phases of the ripple, two steps of the 2.4 uV grid (``signoff sim signoff/sar_core.toml comp_ripple --samples 10``, outside CI).
 
 Review of the resistor DAC as built
 -----------------------------------
@@ -213,7 +213,7 @@ Lesser remarks taken in: the architecture note (SAR core and primitive library, 
 Review of the comparator as built
 ---------------------------------
 
-These findings came from building the comparator, from its sizing runs, its benches on the extracted cell and the transient noise run.
+CP1 to CP6 came from building the comparator, from its sizing runs, its benches on the extracted cell and the transient noise run. CP7 to CP12 are from one fresh reviewer, who read the sizing, the benches, the fault, the reports and the last sign-off run's folders, and ran ngspice decks of its own on the extracted comparator at tt, 27 C, nominal and with one mismatch sample. It did not run pytest, DRC, LVS, extraction or the crossings, and read the layout generator only as far as its floorplan.
 
 .. list-table::
    :header-rows: 1
@@ -228,14 +228,14 @@ These findings came from building the comparator, from its sizing runs, its benc
      - An SR latch of NAND gates on X and Y loads them by the Miller capacitance of its inputs, which depends on the state it holds. On the schematic at tt, 27 C the StrongARM then decided a 0.22 mV input the wrong way.
      - serious
      - An inverter on each of X and Y, whose outputs are both low in reset whatever the latch holds, and an SR latch of NOR gates behind them.
-     - Rows comparator_decision and comparator_capture, with the input's sign alternating so that every decision moves the latch; the 40 offset samples also show no memory of the latch state.
+     - Rows comparator_decision and comparator_capture, with the input's sign alternating so that every decision moves the latch. The reviewer ran the offset bisection of one mismatch sample from both latch states and found the same offset, -7.262 mV (CP12); no CI bench starts from the latch's 1.
    * - CP2
      - The extracted comparator had a nominal offset of 0.32 mV at tt, 27 C. Magic gives the end columns of a mirrored diffusion strip unequal drain areas, which made P and X heavier than Q and Y, and the clock buffer's wiring coupled to X and not to Y. With that offset a 0.22 mV input decided the wrong way, so the decision bench measured nothing.
      - moderate
-     - The right reset pfets are translated copies of the left ones, the clock drop on the right is placed from the extracted couplings, and VDDD shields keep the clock buffer off X and Y: 0.048 mV at tt, 27 C and at most 0.067 mV over the corners. The decision bench first finds the comparator's own trip point by bisection and applies 0.22 mV beyond it, which is what the converter sees at a transition.
+     - The right reset pfets are translated copies of the left ones, the clock drop on the right is placed from the extracted couplings, and VDDD shields keep the clock buffer off X and Y: 0.048 mV at tt, 27 C and at most 0.067 mV over the corners. The decision bench first finds the comparator's own trip point by bisection and applies a quarter LSB beyond it, which is what the converter sees at a transition.
      - Bench comp_ripple prints the nominal offset at every corner and temperature; doc/comparator.md. The 200 nm placement is fitted at the present sizing and is not re-derived for another.
    * - CP3
-     - The extracted comparator is slower and draws more than the schematic: 5.09 ns against 3.21 ns at slow_hot, -40 C, and 28.2 uA against 19.4 uA at fast_cold, 125 C, from about 10 fF of wiring on each of P, Q, X and Y. Both noise capacitors, P and Q fall to VSS in every decision, so the capacitors that set the noise also set most of the current.
+     - The extracted comparator is slower and draws more than the schematic: 5.11 ns against 3.21 ns at slow_hot, -40 C, and 28.2 uA against 19.4 uA at fast_cold, 125 C, from about 10 fF of wiring on each of P, Q, X and Y. Both noise capacitors, P and Q fall to VSS in every decision, so the capacitors that set the noise also set most of the current.
      - moderate
      - None needed for the rows: 6.25 ns and 30 uA hold at every corner and temperature. The current row is half of the plan's 60 uA VDDD estimate for logic and comparator, and was set from that estimate after a first row of 50 uW, taken from the schematic, missed on the extracted cell at fast_cold.
      - Rows comparator_decision and comparator_current in ``signoff run signoff/sar_core.toml``.
@@ -254,3 +254,34 @@ These findings came from building the comparator, from its sizing runs, its benc
      - moderate
      - Every ngspice run of our own writes the .spiceinit with that line (domino.sizing, blocks/comparator/noise.py), and decks are rerun only through signoff.
      - Run folders of domino.sizing and ``make comparator-noise``.
+   * - CP7
+     - The kickback residue was read 6.5 ns after the falling edge, but the track switch closes again 6.0 ns after it, so the row read the ideal sources and printed 0.008 to 0.011 uV at every corner, which no comparator could fail. On plates held for a whole 205 ns record the reviewer found 0.7 to 2.8 uV left on the nominal cell and -21.5 uV after four decisions on a mismatch sample with a 7.26 mV offset.
+     - moderate
+     - The residue is read 5.5 ns after the falling edge, and the post-processor refuses a read while the inputs track.
+     - tests/test_comparator_decide.py::test_a_residue_read_while_tracking_fails; row comparator_kickback. Open: the row runs on nominal devices only, and each cycle tracks again, so the charge that builds up over a conversion is not held by a row.
+   * - CP8
+     - The ripple search ran on a 3.9 uV grid that did not contain the clean offset's cell, so the smallest figure it could print was 1.95 uV, and it printed exactly that at every corner, also on a mismatch sample with a -7.25 mV offset. Its inputs are DC sources, so coupling from VDDD through the input capacitance onto held plates is outside the bench (under 0.24 uV in the reviewer's held-plate run).
+     - moderate
+     - The phase searches run on the clean search's 2.4 uV grid, so an unchanged offset prints 0 and a shift is a whole number of cells. The row's text says it measures the static supply sensitivity with DC inputs.
+     - Row comparator_ripple. Open: held plates and mismatch samples in the ripple bench.
+   * - CP9
+     - The sizing times the schematic with 5 fF loads and ideal inputs and finds 3.15 ns at ss, 1.62 V, -40 C, while the extracted cell on 2.5 pF plates takes 5.11 ns there; with the long tail 7.49 ns against 11.68 ns. The sizing's 6.25 ns check would pass a design with about 3 ns less margin than it reports.
+     - moderate
+     - Open. The sizing should carry the extracted wiring (about 10 fF on each of P, Q, X and Y) and the held top plates, or hold a margin calibrated on the extracted cell. Row comparator_decision holds the extracted figure in every CI run.
+     - Row comparator_decision; doc/sizing.md and doc/comparator.md side by side.
+   * - CP10
+     - The test input was a fixed 0.22 mV, which is 0.28 LSB at 1.62 V, since the references follow the supply.
+     - minor
+     - The decision, capture and sizing benches use a quarter LSB, VDDD / 8192, at every corner: 0.198 mV at 1.62 V.
+     - Rows comparator_decision and comparator_capture; tests/test_comparator_sizing.py::test_input_alternates_every_cycle.
+   * - CP11
+     - The offset row's 10 mV had no stated reason, and its 40 samples are taken at tt only.
+     - minor
+     - The row's text gives the reason: 10 mV is 12 LSB at 1.62 V, under a tenth of the 220 LSB that a -1 dBFS input leaves to full scale. Samples at slow_hot and fast_cold stay open for their cost, about 9 CPU-seconds a sample.
+     - Row comparator_offset.
+   * - CP12
+     - The isolated p-well's ring joins the outer VSS ring on met2 under the deep n-well ring, so the input pair's body and the tail's source share a local VSS node with the return current of the clock buffer, which sits outside the deep n-well. Not quantified.
+     - minor
+     - Open: take the isolated well's ring to the VSS pin on a strap of its own, and check the effect with the extracted cell.
+     - None yet.
+

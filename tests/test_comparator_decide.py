@@ -33,7 +33,7 @@ def timing_record(path, delays=(1.8e-9, 1.8e-9), never=None):
     return path
 
 
-def record(path, delay=1.8e-9, wrong_capture=None, never=None, kick=0.0, left=0.0, current=-10e-6):
+def record(path, delay=1.8e-9, wrong_capture=None, never=None, kick=0.0, left=0.0, current=-10e-6, track_after=6e-9):
     """Nine decisions of alternating sign at 40 MHz, the register's Q and the held inputs."""
     time = np.arange(0, 230e-9 + STEP / 2, STEP)
     clock = np.zeros_like(time)
@@ -56,7 +56,12 @@ def record(path, delay=1.8e-9, wrong_capture=None, never=None, kick=0.0, left=0.
     clock = np.clip(clock, 0, VDD)
     outn = VDD - outp
     inp, inn = VDD / 2 + difference / 2, VDD / 2 - difference / 2
-    columns = [time, clock, outp, outn, q, inp, inn, np.full_like(time, current)]
+    # The inputs track from 6 ns after each falling edge to 1 ns before the next rising edge.
+    track = np.zeros_like(time)
+    for cycle in range(decide.CYCLES):
+        rise = FIRST + cycle * PERIOD
+        track += edge(time, rise + HIGH + track_after, 0, VDD) - edge(time, rise + PERIOD - 1e-9, 0, VDD)
+    columns = [time, clock, outp, outn, q, inp, inn, np.clip(track, 0, VDD), np.full_like(time, current)]
     with open(path, "w") as out:
         out.write(" time " + " ".join(decide.NAMES) + "\n")
         for row in zip(*columns):
@@ -115,7 +120,7 @@ def test_a_wrong_capture_is_counted(tmp_path):
 
 
 def test_kick_that_stays_after_reset(tmp_path):
-    # The kick here returns only 2 ns after the falling edge; read 6.5 ns after it, nothing is left.
+    # The kick here returns 2 ns after the falling edge; read 5.5 ns after it, nothing is left.
     figures = measure(record(tmp_path / "decide.dat", kick=1e-3))
     assert figures["kick_peak_mv"] == pytest.approx(1.0, rel=1e-3)
     assert figures["kickback_uv"] == pytest.approx(0.0, abs=1e-3)
@@ -125,6 +130,11 @@ def test_kick_that_is_left_is_the_figure(tmp_path):
     figures = measure(record(tmp_path / "decide.dat", kick=1e-3, left=80e-6))
     assert figures["kickback_uv"] == pytest.approx(80.0, rel=1e-3)
     assert figures["kick_peak_mv"] == pytest.approx(1.08, rel=1e-3)
+
+
+def test_a_residue_read_while_tracking_fails(tmp_path):
+    with pytest.raises(decide.ComparatorError, match="track"):
+        measure(record(tmp_path / "decide.dat", track_after=5e-9))
 
 
 def test_missing_and_garbled_records_fail(tmp_path):

@@ -78,9 +78,9 @@ def test_noise_file(tmp_path):
 def test_input_alternates_every_cycle():
     p, n = cp.inputs(VDD, cycles=3)
     values = [float(word) for word in p.split()[1::2]]
-    assert values[0] == pytest.approx(VDD / 2 + cp.INPUT_V / 2)
-    assert values[-1] == pytest.approx(VDD / 2 + cp.INPUT_V / 2)
-    assert min(values) == pytest.approx(VDD / 2 - cp.INPUT_V / 2)
+    assert values[0] == pytest.approx(VDD / 2 + VDD * cp.QUARTER_LSB / 2)
+    assert values[-1] == pytest.approx(VDD / 2 + VDD * cp.QUARTER_LSB / 2)
+    assert min(values) == pytest.approx(VDD / 2 - VDD * cp.QUARTER_LSB / 2)
     assert cp.expected_bits(4) == [1, 0, 1, 0]
 
 

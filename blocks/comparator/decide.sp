@@ -1,6 +1,6 @@
 * comparator: capture by a dfxtp_1 on the falling edge, kickback and current at 40 MHz
 .param vdd=1.8
-.param vid=0.22m
+.param over=1
 .param vos=0
 .param ctop=2.5p
 .param period=25n
@@ -17,17 +17,17 @@ VCLKN clkn 0 PULSE({vdd} 0 {first} 50p 50p {high-50p} {period})
 
 * TOP PLATES
 * Each input holds 2.5 pF, set through a switch that opens 1 ns before each rising edge and
-* closes 6 ns after the falling edge, once the comparator has reset. The input is vid beyond
-* the comparator's own trip point vos, and changes sign every cycle, so every decision moves
-* the SR latch.
+* closes 6 ns after the falling edge, once the comparator has reset. The differential input is a
+* quarter LSB (VDDD / 8192, 0.22 mV at 1.8 V) beyond the comparator's own trip point vos, and
+* changes sign every cycle, so every decision moves the SR latch.
 CTP inp 0 {ctop}
 CTN inn 0 {ctop}
 STP srcp inp track 0 track_switch
 STN srcn inn track 0 track_switch
 .model track_switch sw(vt={vdd/2} vh=0.1 ron=10 roff=1e15)
 VTRACK track 0 PULSE({vdd} 0 {first-1n} 50p 50p {high+7n-50p} {period})
-BSRCP srcp 0 V={vdd/2 + vos/2} + {vid/2} * (2 * V(sign) - 1)
-BSRCN srcn 0 V={vdd/2 - vos/2} - {vid/2} * (2 * V(sign) - 1)
+BSRCP srcp 0 V={vdd/2 + vos/2} + {over*vdd/16384} * (2 * V(sign) - 1)
+BSRCN srcn 0 V={vdd/2 - vos/2} - {over*vdd/16384} * (2 * V(sign) - 1)
 VSIGN sign 0 PULSE(1 0 {first+high+7.5n} 50p 50p {period-100p} {2*period})
 
 * DEVICE UNDER TEST AND THE REGISTER THAT READS IT
@@ -42,7 +42,7 @@ CQ q 0 2f
 * TRIP POINT
 * The first decision alone, with no overdrive, bisected to 2.4 uV. Each decision is read in its
 * own plot and kept in a variable, since vectors made with let stay in the plot that was current.
-alterparam vid = 0
+alterparam over = 0
 let below = -20e-3
 let above = 20e-3
 let step = 0
@@ -67,9 +67,9 @@ let trip = (below + above) / 2
 let trip_mv = trip * 1e3
 print trip_mv
 
-* DECISIONS AT 0.22 MV BEYOND THE TRIP POINT
+* DECISIONS A QUARTER LSB BEYOND THE TRIP POINT
 alterparam vos = $&trip
-alterparam vid = 0.22e-3
+alterparam over = 1
 reset
 set wr_singlescale
 set wr_vecnames

@@ -8,9 +8,9 @@ from post import run  # noqa: E402
 
 from domino.analysis.comparator import ComparatorError, captured, clock_edges, read_waveforms  # noqa: E402
 
-NAMES = ["v(clk)", "v(outp)", "v(outn)", "v(q)", "v(inp)", "v(inn)", "i(vddd)"]
+NAMES = ["v(clk)", "v(outp)", "v(outn)", "v(q)", "v(inp)", "v(inn)", "v(track)", "i(vddd)"]
 CYCLES = 9          # rising edges of the 40 MHz record
-SETTLED_NS = 6.5    # after the falling edge, with the input still held
+SETTLED_NS = 5.5    # after the falling edge, with the input still held
 READ_NS = 3.0       # after the falling edge, where the register's Q is read
 
 
@@ -33,6 +33,9 @@ def measure(path, vdd):
     difference = waves["v(inp)"] - waves["v(inn)"]
     residual, peak = [], []
     for cycle in range(1, CYCLES):
+        for moment in (rises[cycle] - 0.5e-9, falls[cycle] + SETTLED_NS * 1e-9):
+            if np.interp(moment, time, waves["v(track)"]) > vdd / 2:
+                raise ComparatorError(f"{path}: the inputs track at {moment * 1e9:.3f} ns, where they must be held")
         before = np.interp(rises[cycle] - 0.5e-9, time, difference)
         after = np.interp(falls[cycle] + SETTLED_NS * 1e-9, time, difference)
         inside = (time >= rises[cycle] - 0.5e-9) & (time <= falls[cycle] + SETTLED_NS * 1e-9)

@@ -142,13 +142,13 @@ The comparator cell is {area[0]:.1f} um x {area[1]:.1f} um ({area[0] * area[1]:.
 
 ## Sign-off benches
 
-Each input is held on 2.5 pF through an ideal switch that opens 1 ns before the rising edge, and the differential input is 0.22 mV beyond the comparator's own trip point, found first by bisection to 2.4 uV. The decision bench times one decision of each sign with the clock held high for 50 ns, so that a slow comparator is still timed. The comparator bench alternates the input's sign for nine cycles of a 40 MHz clock that is high for 45 % of the cycle, and reads OUTP with a sky130_fd_sc_hd__dfxtp_1 clocked on the falling edge. Its kick is the largest differential disturbance of the held plates during a decision, and the residue is what is left 6.5 ns after the falling edge. The ripple bench finds the offset with DC inputs, then again at eight phases of a 20 mVpp, 5 MHz ripple on VDDD.
+Each input is held on 2.5 pF through an ideal switch that opens 1 ns before the rising edge, and the differential input is a quarter LSB (VDDD / 8192, 0.22 mV at 1.8 V and 0.20 mV at 1.62 V) beyond the comparator's own trip point, found first by bisection to 2.4 uV. The decision bench times one decision of each sign with the clock held high for 50 ns, so that a slow comparator is still timed. The comparator bench alternates the input's sign for nine cycles of a 40 MHz clock that is high for 45 % of the cycle, and reads OUTP with a sky130_fd_sc_hd__dfxtp_1 clocked on the falling edge. Its kick is the largest differential disturbance of the held plates during a decision, and the residue is what is left 5.5 ns after the falling edge, with the plates still held. The ripple bench finds the offset with DC inputs, then again at eight phases of a 20 mVpp, 5 MHz ripple on VDDD, on the same 2.4 uV grid, so that it measures the comparator's static supply sensitivity.
 
 | Corner | Temperature (C) | Decision (ns) | Capture errors | Kick (mV) | Residue (uV) | VDDD current (uA) | Power (uW) | Offset, nominal (uV) | Ripple shift (uV) |
 |---|---|---|---|---|---|---|---|---|---|
 {rows}
 
-The slowest decision is {runs[slowest]['decision_ns']:.2f} ns at {point(slowest)}, against 6.25 ns. The highest current is {runs[hungriest]['i_vddd_ua']:.1f} uA at {point(hungriest)}, against 30 uA. The ripple's bisection ends on a 3.9 uV step, so a shift of 2.0 uV means that none was found; the row allows 100 uV.
+The slowest decision is {runs[slowest]['decision_ns']:.2f} ns at {point(slowest)}, against 6.25 ns. The highest current is {runs[hungriest]['i_vddd_ua']:.1f} uA at {point(hungriest)}, against 30 uA. The ripple shift is a whole number of 2.4 uV steps, so 0 means that none was found; the row allows 100 uV.
 
 ## Offset with mismatch
 

@@ -23,7 +23,7 @@ CN outn 0 2f
 * Each decision is read in its own plot, then kept in a variable, since vectors made with let
 * stay in the plot that was current.
 let wide = 20e-3
-let narrow = 1e-3
+let cell = 2 * wide / 16384
 
 * CLEAN OFFSET
 let low = -wide
@@ -48,20 +48,21 @@ while step < 14
 end
 let clean = (low + high) / 2
 let clean_low = low
-let clean_high = high
 
 * OFFSET AT EIGHT PHASES OF THE RIPPLE
+* Each search runs on the clean search's grid, 512 cells either side of its last cell, so an
+* unchanged offset ends in the same cell and a shift is a whole number of cells.
 alterparam ripple = 10e-3
 let worst = 0
 let shift_count = 0
 let phase = 0
 while phase < 360
   alterparam phase = $&phase
-  let low = clean - narrow
-  let high = clean + narrow
+  let low = clean_low - 512 * cell
+  let high = clean_low + 512 * cell
   let step = 0
   let bracket = 0
-  while step < 11
+  while step < 12
     if step = 0
       let middle = low
     else
@@ -96,13 +97,13 @@ while phase < 360
     let step = step + 1
   end
   if bracket = 2
-    let shift = abs((low + high) / 2 - clean)
+    let shift = floor(abs((low + high) / 2 - clean) / cell + 0.5) * cell
     if shift > worst
       let worst = shift
     end
     let shift_count = shift_count + 1
   else
-    echo ripple phase $&phase: the shift is beyond the 1 mV search
+    echo ripple phase $&phase: the shift is beyond the 1.25 mV search
   end
   let phase = phase + 45
 end

@@ -13,7 +13,7 @@ from .unitcap import SizingError
 
 BOLTZMANN = 1.380649e-23
 CYCLE_NS = 25.0
-INPUT_V = 0.22e-3         # 0.25 LSB at 1.8 V, differential
+QUARTER_LSB = 1 / 8192   # of VDDD, differential: the references follow the supply
 DECISION_NS = 6.25
 NOISE_LIMIT_V = 0.25e-3
 NOISE_TARGET_V = 0.20e-3  # the model takes gamma at one bias and cuts the window at one edge
@@ -145,8 +145,8 @@ def inputs(vdd, cycles=CYCLES):
             points.append((change, -sign))
             change += 0.01
         points.append((change, sign))
-    p = " ".join(f"{t:.4g}n {vdd / 2 + s * INPUT_V / 2:.9g}" for t, s in points)
-    n = " ".join(f"{t:.4g}n {vdd / 2 - s * INPUT_V / 2:.9g}" for t, s in points)
+    p = " ".join(f"{t:.4g}n {vdd / 2 + s * vdd * QUARTER_LSB / 2:.9g}" for t, s in points)
+    n = " ".join(f"{t:.4g}n {vdd / 2 - s * vdd * QUARTER_LSB / 2:.9g}" for t, s in points)
     return p, n
 
 

@@ -431,13 +431,13 @@ def render_comparator(comparator):
     temps = " | ".join(f"{temp} C" for temp in cp.TEMPERATURES)
     return f"""# Comparator
 
-The comparator is a StrongARM latch on VDDD with an nfet input pair, followed by an inverter on each latch output and an SR latch of two NOR gates. The inverters load X and Y equally whatever the SR latch holds. Without them, a NAND latch on X and Y decided the 0.22 mV test input wrongly on the kit's models, because the Miller capacitance of its inputs depends on the state it holds. An nfet capacitor from each of P and Q to VSS sets the charge that the input pair must move before the latch engages, and with it the noise.
+The comparator is a StrongARM latch on VDDD with an nfet input pair, followed by an inverter on each latch output and an SR latch of two NOR gates. The inverters load X and Y equally whatever the SR latch holds. Without them, a NAND latch on X and Y decided a 0.22 mV test input wrongly on the kit's models, because the Miller capacitance of its inputs depends on the state it holds. An nfet capacitor from each of P and Q to VSS sets the charge that the input pair must move before the latch engages, and with it the noise.
 
 | Size | W a finger (um) | L (um) | Fingers | W (um) |
 |---|---|---|---|---|
 {device_rows}
 
-The sizing simulates the schematic at tt, ss and ff, at {", ".join(f"{vdd:g}" for vdd in cp.SUPPLIES)} V and at {", ".join(f"{temp}" for temp in cp.TEMPERATURES)} C, {cp.CYCLES} cycles of a 40 MHz clock with a {cp.INPUT_V * 1e3:.2f} mV differential input whose sign alternates, so every decision moves the SR latch. The supply follows VDDD, the input common mode is VDDD / 2 and each output carries 5 fF.
+The sizing simulates the schematic at tt, ss and ff, at {", ".join(f"{vdd:g}" for vdd in cp.SUPPLIES)} V and at {", ".join(f"{temp}" for temp in cp.TEMPERATURES)} C, {cp.CYCLES} cycles of a 40 MHz clock with a differential input of a quarter LSB (VDDD / 8192, 0.22 mV at 1.8 V) whose sign alternates, so every decision moves the SR latch. The supply follows VDDD, the input common mode is VDDD / 2 and each output carries 5 fF.
 
 ## Noise
 

@@ -120,13 +120,13 @@ The figures below come from `make test` on this machine.
 | comparator sizing | nfet noise capacitors 4 um x 2 um; modelled noise 187 uV at worst (ff, 1.8 V, 125 C); slowest decision 3.15 ns at ss, 1.62 V, -40 C, on the schematic | `python -m domino.sizing`, doc/sizing.md |
 | comparator noise, transient method | 213 uV rms (standard error 15 uV) at ff, 1.8 V, 125 C, 1.14 times the modelled figure | `make comparator-noise`, doc/comparator.md |
 | comparator DRC, LVS, extraction | pass, 29 transistors, 887 um2 | `signoff run signoff/sar_core.toml` |
-| comparator_decision, 0.22 mV beyond the trip point | 5.09 ns at worst, slow_hot, -40 C (row 6.25 ns) | same run, doc/comparator.md |
+| comparator_decision, a quarter LSB beyond the trip point | 5.11 ns at worst, slow_hot, -40 C (row 6.25 ns) | same run, doc/comparator.md |
 | comparator_capture, dfxtp_1 on the falling edge of a 45 % clock | no wrong bit at any corner and temperature | same run |
 | comparator_offset, 40 samples at tt | sigma 2.6 mV, largest 7.4 mV at 125 C (row 10 mV); nominal 0.033 to 0.067 mV | same run |
 | comparator_current at 40 MHz | 28.2 uA at worst, fast_cold, 125 C (row 30 uA) | same run |
-| comparator_kickback, comparator_ripple | 0.011 uV left after reset; no offset shift found at a 3.9 uV step | same run |
-| comparator at the crossing corners | decision 5.09 ns at worst (ss, 1.62 V, -40 C), current 24.4 uA at worst | `make crossings`, doc/comparator.md |
-| fault comparator_tail_long_timing | caught by spec:comparator_decision (11.64 ns at slow_hot) | `signoff run signoff/sar_core.toml` |
+| comparator_kickback, comparator_ripple | 0.67 uV left after reset (row 79 uV); no offset shift found on a 2.4 uV grid | same run |
+| comparator at the crossing corners | decision 5.11 ns at worst (ss, 1.62 V, -40 C), current 24.3 uA at worst | `make crossings`, doc/comparator.md |
+| fault comparator_tail_long_timing | caught by spec:comparator_decision (11.68 ns at slow_hot) | `signoff run signoff/sar_core.toml` |
 
 The extracted wiring from the top plate to each group is within 2.7 % per unit across the groups (doc/cdac.md). At the major carry it leaves a systematic error of -0.08 LSB on each side, about -0.16 LSB differential. The linearity bench finds -0.150 LSB at code 2047 on the nominal extracted sar_analog, which mismatch adds to. We tried cutting each bottom plate back to 0.14 um above its capacitor, so that the last row sits clear of the joiner bar. The per-unit spread fell to 1.1 %, but the carry error grew to -0.11 LSB a side and Cp/C rose from 2.99 % to 3.04 % (same signoff run and report), so the plates stay as drawn.
 

@@ -6,21 +6,21 @@ The comparator cell is 27.6 um x 32.1 um (887 um2). Every figure below is from t
 
 ## Sign-off benches
 
-Each input is held on 2.5 pF through an ideal switch that opens 1 ns before the rising edge, and the differential input is 0.22 mV beyond the comparator's own trip point, found first by bisection to 2.4 uV. The decision bench times one decision of each sign with the clock held high for 50 ns, so that a slow comparator is still timed. The comparator bench alternates the input's sign for nine cycles of a 40 MHz clock that is high for 45 % of the cycle, and reads OUTP with a sky130_fd_sc_hd__dfxtp_1 clocked on the falling edge. Its kick is the largest differential disturbance of the held plates during a decision, and the residue is what is left 6.5 ns after the falling edge. The ripple bench finds the offset with DC inputs, then again at eight phases of a 20 mVpp, 5 MHz ripple on VDDD.
+Each input is held on 2.5 pF through an ideal switch that opens 1 ns before the rising edge, and the differential input is a quarter LSB (VDDD / 8192, 0.22 mV at 1.8 V and 0.20 mV at 1.62 V) beyond the comparator's own trip point, found first by bisection to 2.4 uV. The decision bench times one decision of each sign with the clock held high for 50 ns, so that a slow comparator is still timed. The comparator bench alternates the input's sign for nine cycles of a 40 MHz clock that is high for 45 % of the cycle, and reads OUTP with a sky130_fd_sc_hd__dfxtp_1 clocked on the falling edge. Its kick is the largest differential disturbance of the held plates during a decision, and the residue is what is left 5.5 ns after the falling edge, with the plates still held. The ripple bench finds the offset with DC inputs, then again at eight phases of a 20 mVpp, 5 MHz ripple on VDDD, on the same 2.4 uV grid, so that it measures the comparator's static supply sensitivity.
 
 | Corner | Temperature (C) | Decision (ns) | Capture errors | Kick (mV) | Residue (uV) | VDDD current (uA) | Power (uW) | Offset, nominal (uV) | Ripple shift (uV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 2.58 | 0 | 1.55 | 0.008 | 21.8 | 39.3 | 42.7 | 2.0 |
-| tt | 27 | 2.79 | 0 | 1.52 | 0.010 | 22.7 | 40.9 | 47.6 | 2.0 |
-| tt | 125 | 3.07 | 0 | 1.46 | 0.011 | 24.3 | 43.8 | 59.8 | 2.0 |
-| slow_hot | -40 | 5.09 | 0 | 1.36 | 0.010 | 19.3 | 31.2 | 33.0 | 2.0 |
-| slow_hot | 27 | 4.90 | 0 | 1.36 | 0.011 | 20.1 | 32.6 | 40.3 | 2.0 |
-| slow_hot | 125 | 4.90 | 0 | 1.35 | 0.011 | 21.5 | 34.8 | 52.5 | 2.0 |
-| fast_cold | -40 | 1.60 | 0 | 1.71 | 0.008 | 24.4 | 48.2 | 50.0 | 2.0 |
-| fast_cold | 27 | 1.81 | 0 | 1.63 | 0.009 | 25.4 | 50.2 | 54.9 | 2.0 |
-| fast_cold | 125 | 2.08 | 0 | 1.56 | 0.011 | 28.2 | 55.8 | 67.1 | 2.0 |
+| tt | -40 | 2.58 | 0 | 1.55 | 0.400 | 21.8 | 39.3 | 42.7 | 0.0 |
+| tt | 27 | 2.79 | 0 | 1.52 | 0.292 | 22.7 | 40.9 | 47.6 | 0.0 |
+| tt | 125 | 3.07 | 0 | 1.46 | 0.136 | 24.3 | 43.8 | 59.8 | 0.0 |
+| slow_hot | -40 | 5.11 | 0 | 1.35 | 0.252 | 19.3 | 31.2 | 33.0 | 0.0 |
+| slow_hot | 27 | 4.92 | 0 | 1.36 | 0.185 | 20.2 | 32.6 | 40.3 | 0.0 |
+| slow_hot | 125 | 4.92 | 0 | 1.34 | 0.142 | 21.5 | 34.8 | 52.5 | 0.0 |
+| fast_cold | -40 | 1.60 | 0 | 1.72 | 0.665 | 24.3 | 48.2 | 50.0 | 0.0 |
+| fast_cold | 27 | 1.81 | 0 | 1.64 | 0.101 | 25.4 | 50.2 | 54.9 | 0.0 |
+| fast_cold | 125 | 2.08 | 0 | 1.56 | 0.045 | 28.2 | 55.8 | 67.1 | 0.0 |
 
-The slowest decision is 5.09 ns at slow_hot, -40 C, against 6.25 ns. The highest current is 28.2 uA at fast_cold, 125 C, against 30 uA. The ripple's bisection ends on a 3.9 uV step, so a shift of 2.0 uV means that none was found; the row allows 100 uV.
+The slowest decision is 5.11 ns at slow_hot, -40 C, against 6.25 ns. The highest current is 28.2 uA at fast_cold, 125 C, against 30 uA. The ripple shift is a whole number of 2.4 uV steps, so 0 means that none was found; the row allows 100 uV.
 
 ## Offset with mismatch
 
@@ -44,7 +44,7 @@ The noise is found on the schematic in two ways: by the sizing's integration-tim
 
 ## Long tail
 
-With the tail four times longer the sizing finds the comparator 2.38 to 2.68 times slower over the range, and a slowest decision of 7.49 ns at ss, 1.62 V, -40 C.
+With the tail four times longer the sizing finds the comparator 2.38 to 2.68 times slower over the range, and a slowest decision of 7.50 ns at ss, 1.62 V, -40 C.
 
 The fault comparator_tail_long_timing draws that tail in layout and schematic, and the sign-off run's fault check runs the decision bench on its extracted cell. Where the decision takes longer than 11.25 ns, it would miss the 40 MHz high phase.
 
@@ -53,12 +53,12 @@ The fault comparator_tail_long_timing draws that tail in layout and schematic, a
 | tt | -40 | 6.28 |
 | tt | 27 | 6.94 |
 | tt | 125 | 7.58 |
-| slow_hot | -40 | 11.54 |
-| slow_hot | 27 | 11.64 |
-| slow_hot | 125 | 11.64 |
-| fast_cold | -40 | 3.97 |
-| fast_cold | 27 | 4.59 |
-| fast_cold | 125 | 5.30 |
+| slow_hot | -40 | 11.57 |
+| slow_hot | 27 | 11.68 |
+| slow_hot | 125 | 11.68 |
+| fast_cold | -40 | 3.96 |
+| fast_cold | 27 | 4.58 |
+| fast_cold | 125 | 5.29 |
 
 ## Extracted pairs
 
@@ -78,7 +78,7 @@ Capacitance of each net to everything in the extracted comparator.
 
 | Corner | Decision (ns) | Capture errors | Residue (uV) | VDDD current (uA) | Ripple shift (uV) |
 |---|---|---|---|---|---|
-| ss_cold | 5.09 | 0 | 0.010 | 19.3 | 2.0 |
-| ff_hot_low_vdd | 3.41 | 0 | 0.011 | 21.9 | 2.0 |
-| ss_low_passives | 4.90 | 0 | 0.011 | 21.5 | 2.0 |
-| ff_high_passives | 1.60 | 0 | 0.008 | 24.4 | 2.0 |
+| ss_cold | 5.11 | 0 | 0.252 | 19.3 | 0.0 |
+| ff_hot_low_vdd | 3.42 | 0 | 0.445 | 21.9 | 0.0 |
+| ss_low_passives | 4.92 | 0 | 0.142 | 21.5 | 0.0 |
+| ff_high_passives | 1.60 | 0 | 0.665 | 24.3 | 0.0 |

@@ -225,7 +225,7 @@ The drops across the two switches shorten every tap step by the same fraction, (
 
 # Comparator
 
-The comparator is a StrongARM latch on VDDD with an nfet input pair, followed by an inverter on each latch output and an SR latch of two NOR gates. The inverters load X and Y equally whatever the SR latch holds. Without them, a NAND latch on X and Y decided the 0.22 mV test input wrongly on the kit's models, because the Miller capacitance of its inputs depends on the state it holds. An nfet capacitor from each of P and Q to VSS sets the charge that the input pair must move before the latch engages, and with it the noise.
+The comparator is a StrongARM latch on VDDD with an nfet input pair, followed by an inverter on each latch output and an SR latch of two NOR gates. The inverters load X and Y equally whatever the SR latch holds. Without them, a NAND latch on X and Y decided a 0.22 mV test input wrongly on the kit's models, because the Miller capacitance of its inputs depends on the state it holds. An nfet capacitor from each of P and Q to VSS sets the charge that the input pair must move before the latch engages, and with it the noise.
 
 | Size | W a finger (um) | L (um) | Fingers | W (um) |
 |---|---|---|---|---|
@@ -242,7 +242,7 @@ The comparator is a StrongARM latch on VDDD with an nfet input pair, followed by
 | logic_n | 0.65 | 0.15 | 1 | 0.65 |
 | logic_p | 1.3 | 0.15 | 1 | 1.3 |
 
-The sizing simulates the schematic at tt, ss and ff, at 1.62, 1.8, 1.98 V and at -40, 27, 125 C, 4 cycles of a 40 MHz clock with a 0.22 mV differential input whose sign alternates, so every decision moves the SR latch. The supply follows VDDD, the input common mode is VDDD / 2 and each output carries 5 fF.
+The sizing simulates the schematic at tt, ss and ff, at 1.62, 1.8, 1.98 V and at -40, 27, 125 C, 4 cycles of a 40 MHz clock with a differential input of a quarter LSB (VDDD / 8192, 0.22 mV at 1.8 V) whose sign alternates, so every decision moves the SR latch. The supply follows VDDD, the input common mode is VDDD / 2 and each output carries 5 fF.
 
 ## Noise
 
@@ -262,33 +262,33 @@ The worst sigma is 187 uV at ff, 1.8 V, 125 C.
 
 | Point | gamma | Window (ps) | gm, weighted (mS) | sigma (uV rms) | Decision (ns) |
 |---|---|---|---|---|---|
-| ff, 1.62 V, -40 C | 1.54 | 2042 | 1.15 | 96 | 2.19 |
-| ff, 1.62 V, 27 C | 1.87 | 2038 | 1.00 | 130 | 2.21 |
-| ff, 1.62 V, 125 C | 2.13 | 2017 | 0.77 | 184 | 2.27 |
+| ff, 1.62 V, -40 C | 1.54 | 2052 | 1.15 | 96 | 2.20 |
+| ff, 1.62 V, 27 C | 1.87 | 2042 | 0.99 | 130 | 2.21 |
+| ff, 1.62 V, 125 C | 2.13 | 2017 | 0.77 | 184 | 2.28 |
 | ff, 1.8 V, -40 C | 1.93 | 1307 | 1.82 | 108 | 1.44 |
 | ff, 1.8 V, 27 C | 2.07 | 1402 | 1.46 | 138 | 1.56 |
 | ff, 1.8 V, 125 C | 2.19 | 1482 | 1.07 | 187 | 1.72 |
-| ff, 1.98 V, -40 C | 1.98 | 948 | 2.48 | 112 | 1.07 |
-| ff, 1.98 V, 27 C | 2.02 | 1058 | 1.93 | 138 | 1.20 |
+| ff, 1.98 V, -40 C | 1.98 | 943 | 2.48 | 112 | 1.07 |
+| ff, 1.98 V, 27 C | 2.02 | 1053 | 1.93 | 138 | 1.20 |
 | ff, 1.98 V, 125 C | 2.10 | 1158 | 1.38 | 184 | 1.38 |
-| ss, 1.62 V, -40 C | 1.38 | 2968 | 0.85 | 88 | 3.15 |
-| ss, 1.62 V, 27 C | 1.73 | 2853 | 0.76 | 121 | 3.04 |
-| ss, 1.62 V, 125 C | 2.04 | 2802 | 0.61 | 172 | 3.05 |
+| ss, 1.62 V, -40 C | 1.38 | 2977 | 0.85 | 87 | 3.15 |
+| ss, 1.62 V, 27 C | 1.73 | 2862 | 0.76 | 120 | 3.05 |
+| ss, 1.62 V, 125 C | 2.04 | 2812 | 0.61 | 172 | 3.06 |
 | ss, 1.8 V, -40 C | 1.82 | 1812 | 1.42 | 101 | 1.96 |
 | ss, 1.8 V, 27 C | 2.03 | 1922 | 1.16 | 130 | 2.09 |
 | ss, 1.8 V, 125 C | 2.20 | 2038 | 0.86 | 177 | 2.27 |
-| ss, 1.98 V, -40 C | 1.98 | 1283 | 2.00 | 106 | 1.41 |
-| ss, 1.98 V, 27 C | 2.04 | 1423 | 1.57 | 132 | 1.58 |
-| ss, 1.98 V, 125 C | 2.14 | 1578 | 1.13 | 174 | 1.80 |
-| tt, 1.62 V, -40 C | 1.45 | 2457 | 0.99 | 91 | 2.62 |
-| tt, 1.62 V, 27 C | 1.80 | 2407 | 0.87 | 125 | 2.58 |
-| tt, 1.62 V, 125 C | 2.09 | 2388 | 0.69 | 178 | 2.63 |
+| ss, 1.98 V, -40 C | 1.98 | 1278 | 2.00 | 106 | 1.41 |
+| ss, 1.98 V, 27 C | 2.04 | 1418 | 1.57 | 132 | 1.58 |
+| ss, 1.98 V, 125 C | 2.14 | 1573 | 1.13 | 175 | 1.79 |
+| tt, 1.62 V, -40 C | 1.45 | 2462 | 0.99 | 91 | 2.62 |
+| tt, 1.62 V, 27 C | 1.80 | 2418 | 0.87 | 125 | 2.59 |
+| tt, 1.62 V, 125 C | 2.09 | 2392 | 0.69 | 178 | 2.64 |
 | tt, 1.8 V, -40 C | 1.88 | 1542 | 1.61 | 104 | 1.68 |
 | tt, 1.8 V, 27 C | 2.05 | 1642 | 1.30 | 134 | 1.80 |
 | tt, 1.8 V, 125 C | 2.20 | 1747 | 0.96 | 181 | 1.98 |
 | tt, 1.98 V, -40 C | 1.99 | 1103 | 2.23 | 109 | 1.23 |
-| tt, 1.98 V, 27 C | 2.04 | 1228 | 1.74 | 134 | 1.38 |
-| tt, 1.98 V, 125 C | 2.12 | 1358 | 1.25 | 178 | 1.58 |
+| tt, 1.98 V, 27 C | 2.04 | 1223 | 1.74 | 135 | 1.37 |
+| tt, 1.98 V, 125 C | 2.12 | 1358 | 1.25 | 178 | 1.57 |
 
 ## Decision time
 
@@ -296,8 +296,8 @@ The decision time runs from the clock's rising edge to the SR latch output cross
 
 | ss, VDDD (V) | -40 C | 27 C | 125 C | tail x 4, -40 C | 27 C | 125 C |
 |---|---|---|---|---|---|---|
-| 1.62 | 3.15 | 3.04 | 3.05 | 7.49 | 7.56 | 7.54 |
+| 1.62 | 3.15 | 3.05 | 3.06 | 7.50 | 7.59 | 7.57 |
 | 1.8 | 1.96 | 2.09 | 2.27 | 4.98 | 5.41 | 5.79 |
-| 1.98 | 1.41 | 1.58 | 1.80 | 3.71 | 4.17 | 4.66 |
+| 1.98 | 1.41 | 1.58 | 1.79 | 3.70 | 4.15 | 4.64 |
 
-With the tail 4 times longer (the comparator_tail_long fault) the comparator is 2.38 to 2.68 times slower over the range, and its slowest decision is 7.56 ns at ss, 1.62 V, 27 C. Whether that costs SNDR at 40 MHz is for the fft bench.
+With the tail 4 times longer (the comparator_tail_long fault) the comparator is 2.38 to 2.68 times slower over the range, and its slowest decision is 7.59 ns at ss, 1.62 V, 27 C. Whether that costs SNDR at 40 MHz is for the fft bench.
